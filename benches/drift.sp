@@ -1,0 +1,30 @@
+rodwell-bias drift over temperature with the trim code held
+.include benches/fixture.inc
+.include benches/trim_dc.ctl
+.control
+
+* results kept in the const plot, which every analysis can see
+setplot const
+let drift = 0
+let ia_27 = 0
+let ib_27 = 0
+
+foreach range 0 1
+  alter vrange_set dc = $range
+  dc temp 27 27 1
+  let ia_27 = -i(vtester)
+  let ib_27 = -i(vload_b)
+  dc temp -40 125 5
+  let da = vecmax(abs(-i(vtester)/ia_27 - 1))
+  let db = vecmax(abs(-i(vload_b)/ib_27 - 1))
+  if da gt drift
+    let drift = da
+  end
+  if db gt drift
+    let drift = db
+  end
+end
+let drift_pct = 100*drift
+echo "drift_pct = $&drift_pct"
+.endc
+.end

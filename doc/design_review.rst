@@ -1,0 +1,141 @@
+Design review
+=============
+
+Two reviews of the plan worked concrete cases through it step by step. The
+first found R1 to R9 before the design started, the second S1 to S4 while the
+first circuit was built. Each fault is listed with the fix and the bench row or
+run that now covers it. Figures marked "whole run" come from the
+``signoff run`` named in the README. The others come from block simulations
+run while designing, outside CI, at the corner named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The code moves only P, so the output follows the string with a slope
+       near 0.85. A string step of 1.15% covers an output ratio of 1.34
+       against the 1.40 needed, and a fast part with low resistors ends on
+       code 31 still 2 to 5% high.
+     - Trimmed error and function at slow and fast would fail.
+     - String step of 1.59% (R31/R0 = 1.49), and a string length that
+       centres the range on the spread. Whole run: codes 4 to 7 (slow),
+       10 to 14 (typical) and 23 to 27 (fast) over 30 mismatch samples.
+     - trim bench prints ``code``. Rows trimmed_error (three corners, 30
+       samples) and function_corners.
+   * - R2
+     - A moderate-inversion mirror device gives a 34% PTAT share that
+       overshoots the resistor's coefficient.
+     - Drift margin lost, stretch row missed.
+     - Twelve nfet_01v8_lvt devices at W/L 20 in weak inversion, density
+       ratio 2.5. In block simulation D is 28 mV and less than proportional
+       to temperature, so R_ref carries about 75% res_generic_po to raise P's
+       slope.
+     - drift bench at every corner, rows drift and drift_stretch.
+   * - R3
+     - The PTAT share after trim depends on R_unit, so the residual differs
+       between the resistor corners.
+     - Drift margin.
+     - Budgeted. Each corner is trimmed on its own before the sweep.
+     - drift bench at slow and fast, each after its own DC trim.
+   * - R4
+     - Off cascodes in nfet_01v8_lvt leak 0.3 to 1% of 1 uA at ff, 125 C.
+     - Drift margin, ten times its budget.
+     - Regular-Vt nfet_01v8 cascodes at W/L 10 with L = 0.4 um, since a
+       longer channel leaked more in these models. In block simulation the
+       off-finger leakage is 0.063% of 1 uA at ff, 125 C.
+     - drift bench at fast in the 1 uA range, row output_resistance.
+   * - R5
+     - PMOS copies of the pass device's size make every copy 5 uA.
+     - Supply current over its limit.
+     - 1 uA PMOS unit (pfet_01v8_lvt W = 12, L = 6), repeated.
+     - supply bench, row supply_current.
+   * - R6
+     - At slow with high resistors the unit drop reaches 0.277 V and the
+       output stack 0.477 V. A compliance bench that does not trim first
+       hides it.
+     - Compliance margin.
+     - Every bench that measures an output trims first at 27 C and 1.8 V
+       (``benches/trim_dc.ctl``). The cascode bias tracks the unit drop
+       with the same resistor segments.
+     - compliance bench at slow, -40 C, after trim.
+   * - R7
+     - A pass-gate dominant pole needs 50 to 150 pF.
+     - Area.
+     - 3.2 pF Miller MiM capacitor with a 19 kohm nulling resistor from
+       pgate to the string top.
+     - loop bench at every corner, row stability.
+   * - R8
+     - Phase margin falls from 27 C to slow, -40 C, cap high.
+     - Stability at slow.
+     - Designed at every corner. Whole run: the worst corner is fast
+       (62 degrees), with 77 degrees at slow.
+     - loop bench at every corner. startup bench at fast.
+   * - R9
+     - The SAR held in reset while trim_en is low clears trim_code when the
+       tester leaves trim mode.
+     - Every trim row fails through the bench.
+     - rst_n alone clears the SAR. trim_code and trim_done are held after
+       trim_en falls. The trim bench fuses trim_code on trim_done and then
+       drops trim_en.
+     - trim bench, and the RTL testbench tb/rodwell_trim_tb.sv, which
+       checks the held result after trim_en falls.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the range pin low the output sinks 1 uA during trim, the pin
+       sits near 1.6 V, every bit is rejected and a typical part is fused
+       at code 0, about 18% high.
+     - Wrong fused code on every 1 uA application.
+     - ``rodwell_trim`` drives the cascode block's range input with
+       range_pin OR trim_en.
+     - trim bench, which holds the range pin low through the search, and
+       the RTL testbench.
+   * - S2
+     - trim_en falling before the search ends leaves the SAR running on a
+       string that no longer follows it, and trim_done rises on code 0 or
+       31.
+     - A false result reported as valid.
+     - A synchronised low trim_en before completion aborts the search with
+       comp_en and trim_done low. trim_en must stay high until trim_done.
+     - RTL testbench tb/rodwell_trim_tb.sv (``make rtl-test``, run in CI).
+       The logic bench around the model, which must repeat it, is
+       pending.
+   * - S3
+     - A start-up that never releases, or a stuck zero-current state,
+       settles within 1% of its own final value and passes the settling
+       row.
+     - A dead part passes the start-up row.
+     - The startup bench also prints each output's final error from its
+       1 uA or 5 uA target in both ranges, bound at 8.15% (the trimmed and
+       drift limits together).
+     - row startup_final of the project's own configuration.
+   * - S4
+     - On a second trim, trim_done still shows the previous result for the
+       two synchroniser cycles, so a tester that waits for trim_done fuses
+       the old code.
+     - Wrong fused code on a retrim.
+     - trim_done is forced low combinationally from a rising trim_en until
+       the new search completes, and held after trim_en falls.
+     - RTL testbench tb/rodwell_trim_tb.sv (``make rtl-test``, run in CI).
+       The logic bench around the model, which must repeat it, is
+       pending.

@@ -1,0 +1,153 @@
+.subckt rodwell_converter vdd vss vbg fb top code0 code1 code2 code3 code4 half pgate iref ibias isense
+
+* ota bias, two pmos units into a diode that the tail mirrors
+* l=4 for tail output resistance, tail near 0.47 v at slow, -40 c
+xbias0 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xbias1 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ota
+* fb sits on the diode side of the load, so a rising top raises pgate
+* input pair w/l 4 in weak inversion for gm and a low tail
+* the tail bias closes a second loop through pgate, so the dc gain of the broken loop takes the sign of the ota offset.
+* the w/l 4 load keeps it positive at the nominal corners, and the phase at crossover does not depend on it.
+xinfb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinbg pgate vbg tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xloadd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xloado pgate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pass device, five units
+* l=6 holds each copy within 0.3% over the supply range, w=12 keeps vsg under 0.8 v at slow, -40 c
+xpass0 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpass1 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpass2 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpass3 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpass4 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* reference leg copy, five units
+xref0 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xref1 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xref2 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xref3 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xref4 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* cascode bias and start-up sense copies
+xibias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xisense isense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* miller compensation
+* 3.2 pf and 19 kohm give 62 degrees at fast, 76 at slow
+xcomp pgate zero sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xnull zero top vss sky130_fd_pr__res_high_po w=0.69 l=40
+
+* string body
+* long pieces keep the head resistance, which has no temperature coefficient in the models, near 1% of the body.
+* the length centres the trim range on the corner and mismatch spread (codes 4 to 27 of 0 to 31)
+xbody0 top body0 vss sky130_fd_pr__res_high_po w=0.69 l=107.01
+xbody1 body0 body1 vss sky130_fd_pr__res_high_po w=0.69 l=107.01
+xbody2 body1 body2 vss sky130_fd_pr__res_high_po w=0.69 l=107.01
+xbody3 body2 seg16 vss sky130_fd_pr__res_high_po w=0.69 l=107.01
+
+* trim segments of one-step units, 3.14 kohm each
+xr16_0 seg16 s16_0 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_1 s16_0 s16_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_2 s16_1 s16_2 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_3 s16_2 s16_3 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_4 s16_3 s16_4 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_5 s16_4 s16_5 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_6 s16_5 s16_6 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_7 s16_6 s16_7 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_8 s16_7 s16_8 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_9 s16_8 s16_9 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_10 s16_9 s16_10 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_11 s16_10 s16_11 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_12 s16_11 s16_12 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_13 s16_12 s16_13 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_14 s16_13 s16_14 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr16_15 s16_14 seg8 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr8_0 seg8 s8_0 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr8_1 s8_0 s8_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr8_2 s8_1 s8_2 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr8_3 s8_2 s8_3 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr8_4 s8_3 s8_4 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr8_5 s8_4 s8_5 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr8_6 s8_5 s8_6 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr8_7 s8_6 seg4 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr4_0 seg4 s4_0 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr4_1 s4_0 s4_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr4_2 s4_1 s4_2 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr4_3 s4_2 seg2 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr2_0 seg2 s2_0 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr2_1 s2_0 seg1 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xr1_0 seg1 seghalf vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+* half step is two units in parallel
+xrh_0 seghalf vss vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xrh_1 seghalf vss vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+
+* segment bypass switches
+* w=20 gives 49 ohm (0.02% of the string) with 0.24 v on the source at slow, -40 c, 1.62 v
+xsw16 seg16 on4 seg8 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsw8 seg8 on3 seg4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsw4 seg4 on2 seg2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsw2 seg2 on1 seg1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsw1 seg1 on0 seghalf vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xswh seghalf onh vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* input inverter pairs, minimum size
+* code bits take a third inverter, since a set bit opens its switch
+xi0an in0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi0ap in0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi0bn buf0 in0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi0bp buf0 in0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi0cn on0 buf0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi0cp on0 buf0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xi1an in1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi1ap in1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi1bn buf1 in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi1bp buf1 in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi1cn on1 buf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi1cp on1 buf1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xi2an in2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2ap in2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi2bn buf2 in2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2bp buf2 in2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi2cn on2 buf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2cp on2 buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xi3an in3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3ap in3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi3bn buf3 in3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3bp buf3 in3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi3cn on3 buf3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi3cp on3 buf3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xi4an in4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi4ap in4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi4bn buf4 in4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi4bp buf4 in4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi4cn on4 buf4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi4cp on4 buf4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xihan inh half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xihap inh half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xihbn onh inh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xihbp onh inh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wire loads until drawn
+cwpgate pgate vss 8f
+cwtop top vss 4f
+cwfb fb vss 4f
+cwiref iref vss 5f
+cwibias ibias vss 5f
+cwisense isense vss 5f
+cwcode0 code0 vss 3f
+cwcode1 code1 vss 3f
+cwcode2 code2 vss 3f
+cwcode3 code3 vss 3f
+cwcode4 code4 vss 3f
+cwhalf half vss 3f
+
+.ends rodwell_converter
