@@ -30,10 +30,12 @@ sim: build
 trim: build
 	for corner in typical slow fast; do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done
 
-# the pending list is printed whatever the verdict
+# every configuration in signoff/, and the pending list whatever the verdict
 test: build rtl-test
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
