@@ -1,10 +1,15 @@
 CONFIG := signoff/rodwell_bias.toml
 IVERILOG ?= iverilog
 PYTHON ?= /usr/bin/python3
+# the kit's klayout module lives in this interpreter
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := rodwell_mirror rodwell_cascode
+CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_mos_low_res slow_mos_low_res_hot \
+             fast_mos_high_res fast_mos_high_res_cold
 
-.PHONY: all build sim trim rtl-test test clean
+.PHONY: all build layout pex sim trim crossings rtl-test test clean
 
-all: build
+all: build layout
 
 build: build/rodwell_trim_cosim.vvp
 
@@ -16,6 +21,16 @@ build/rodwell_trim_tb.vvp: tb/rodwell_trim_tb.sv rtl/rodwell_trim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ -s tb $^
 
+# drawn core: gds of the mirror and cascode blocks
+layout: $(DRAWN:%=build/layout/%.gds)
+
+$(DRAWN:%=build/layout/%.gds) &: layout/core.py
+	$(PYTHON_EXE) layout/core.py
+
+# extracted netlists of the drawn blocks, capacitance only
+pex: layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
 # self-checking rtl testbench: normal, aborted and repeated trims, reset
 rtl-test: build/rodwell_trim_tb.vvp
 	vvp -n $< > build/rodwell_trim_tb.log
@@ -23,15 +38,22 @@ rtl-test: build/rodwell_trim_tb.vvp
 	grep -qx 'failures = 0' build/rodwell_trim_tb.log
 
 # whole circuit with its trim logic, typical corner
-sim: build
+sim: build layout
 	signoff sim $(CONFIG) trim --corner typical --samples 0
 
 # trim bench at the three corners
-trim: build
+trim: build layout
 	for corner in typical slow fast; do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done
 
+# every bench once at the crossings of the ranges, outside CI
+crossings: build layout
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml trim drift line rout compliance startup loop supply comparator mirror cascode \
+	    --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	done
+
 # every configuration in signoff/, and the pending list whatever the verdict
-test: build rtl-test
+test: build layout rtl-test
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \

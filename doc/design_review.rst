@@ -1,9 +1,10 @@
 Design review
 =============
 
-Two reviews of the plan worked concrete cases through it step by step. The
+Three reviews of the plan worked concrete cases through it step by step. The
 first found R1 to R9 before the design started, the second S1 to S4 while the
-first circuit was built. Each fault is listed with the fix and the bench row or
+first circuit was built, and the third R10 to R15 on the first circuit and the
+plan for the drawn core, the model and the faults. Each fault is listed with the fix and the bench row or
 run that now covers it. Figures marked "whole run" come from the
 ``signoff run`` named in the README. The others come from block simulations
 run while designing, outside CI, at the corner named.
@@ -139,3 +140,78 @@ Second review
      - RTL testbench tb/rodwell_trim_tb.sv (``make rtl-test``, run in CI).
        The logic bench around the model, which must repeat it, is
        pending.
+
+Third review
+------------
+
+The first circuit was read as netlists and waveforms and run outside CI (the
+loop bench over 30 mismatch samples at each corner, operating points at -40,
+27 and 125 C), and the plan for the drawn core, the model and the faults was
+then worked through case by case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The OTA tail is biased from PMOS copies of the pass current, which
+       closes an inner positive loop of gain near one through the load
+       diode. Opened at fb, about half of 30 mismatch samples at every
+       corner showed a DC phase near -180 degrees while the crossover margin
+       read 61 to 80 degrees.
+     - Stability rests on an encirclement. The converter can latch when its
+       gain collapses in start-up or a supply dip.
+     - The tail-bias copies are twelve units wide with 360 kohm of
+       res_high_po in each source (about 0.17 V), which holds the inner gain
+       to 0.27 to 0.37 without mismatch and 0.08 to 0.53 over 30 samples,
+       measured in block simulation with the copies' gates driven apart from
+       pgate and the main loop held. 90 mV of drop left 0.53 at fast without
+       mismatch.
+     - loop bench prints ``dc_phase_deg`` over codes 0, 16 and 31. Row
+       loop_dc_phase (30 samples, every corner) of the project's
+       configuration.
+   * - R11
+     - A layout fault that swaps the drains of two identical unit legs
+       leaves a netlist that netgen matches, and extraction is capacitance
+       only, so no row moves.
+     - A planted fault that cannot fail.
+     - The layout fault must change topology or size, for example one unit
+       device drawn with a finger fewer.
+     - Pending row fault-layout, which carries the rule until the faults are
+       planted.
+   * - R12
+     - Once the mirror is drawn, every row simulates its extracted netlist,
+       so a patch to its schematic reaches no figure.
+     - A circuit fault that cannot fail.
+     - Circuit faults go into blocks that stay schematic (converter,
+       comparator, start-up), one of them moving a figure of the model.
+     - Pending rows fault-circuit-model and fault-circuit, which carry the
+       rule.
+   * - R13
+     - A tail biased from the degenerated mirror copies relative changes of
+       iref with a gain near 0.9, so the inner loop stays near one.
+     - R10 not fixed by that option.
+     - Option dropped. The tail-bias copies are degenerated instead.
+     - As R10.
+   * - R14
+     - Under a common gate with a shared body the mirror's source voltages
+       differ by U_T ln 2.5, not n U_T ln 2.5, so the PTAT share is short of
+       the one that cancels res_high_po, and a model that takes D from
+       grounded-source Vgs is n times too large.
+     - Drift margin, stretch drift, model agreement.
+     - R_ref carries a res_generic_po share. The model is to take D in place
+       as I_unit R_unit - I_ref R_ref.
+     - drift bench at every corner, rows drift and drift_mismatch (30
+       samples at slow and fast). The model part is the pending row model.
+   * - R15
+     - One output step is larger than the 1% model limit, so a model that
+       runs its own trim can land a code away from the transistors.
+     - Model agreement fails by chance.
+     - The model is given the transistors' code and half state and is also
+       compared at codes 0 and 31.
+     - Pending row model, which carries the rule.

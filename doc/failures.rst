@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the first circuit, with its cause
-and the fix. The figures come from block simulations run while designing,
-outside CI, at the corner named, except where a whole run is named. Limits
+Each entry is a failure met while designing, with its cause and the fix. The
+figures come from block simulations run while designing, outside CI, at the
+corner named, except where a whole run is named. Limits
 that stay unmet after three attempts are recorded here with each attempt. No
 limit is unmet at present.
 
@@ -35,12 +35,52 @@ Mirror drift with an all-high_po reference resistor
   now res_generic_po, which raises the slope of P. Worst drift after the fix
   is 1.5% at the slow corner in the whole run named in the README.
 
-Sign of the OTA's inner loop
-  The OTA tail is biased from a copy of the pass current, which closes a
-  second loop. With a 4/2 load mirror the opened loop showed -180 degrees at
-  DC without mismatch. An 8/2 load restored positive DC loop gain at every
-  corner. With mismatch the sign can still follow the OTA offset, so the loop
-  bench reads the phase at the unity-gain crossing only.
+Equal-density mirror, run as a variant
+  With the reference leg at the unit legs' current density, as the
+  specification's description has it (five unit devices on R_ref = R_unit/5
+  = 45.8 kohm, all res_high_po, 0.998 uA a leg at tt, 27 C), the ratio is
+  flat in temperature and the output drifts like V/R of the string. The drift
+  bench read 5.39% at typical, 5.43% at slow and 5.30% at fast, over the 5%
+  limit, with the output falling 5.2 to 5.4% by 125 C. The design keeps the
+  reference leg at 2.5 times the unit density. Run in a copy of the sources
+  before the trim string was widened, nominal, ``signoff sim
+  signoff/rodwell_bias.toml drift --corner C --samples 0``.
+
+res_generic_po in the string, run as a variant
+  With a quarter of the string body in res_generic_po (four pieces of w=1
+  l=249.34 um in place of one 50.9 kohm high_po piece) and R_ref all
+  res_high_po, the drift bench read 3.65% at typical, 4.00% at slow and
+  3.23% at fast, against 1.31%, 1.53% and 1.07% for the design on the same
+  sources. A generic share in the string steepens the fall of V/R, so it sits
+  in R_ref. Same copy and command as the variant above.
+
+Inner loop of the OTA tail bias
+  The tail was biased from plain PMOS copies of the pass current, which
+  closed a positive inner loop through the load diode of gain 0.89 to 0.95
+  (measured with the copies' gates driven apart from pgate and the main loop
+  held, code 16). With mismatch, 11 to 14 of 30 samples a corner showed a
+  negative DC loop gain while the crossover margin read 62 to 75 degrees. An
+  8/2 load had earlier restored a positive gain without mismatch only. Each
+  copy now has 360 kohm of res_high_po in its source and is twelve units
+  wide, which holds the inner gain to 0.27 to 0.37 without mismatch (0.08 to
+  0.53 over 30 samples) and every DC phase sample near 0.
+
+Tail-bias degeneration of 90 mV
+  W/L 36/6 copies on 180 kohm (98 mV at typical, 111 mV at fast) left the
+  inner gain at 0.43 at typical and 0.53 at fast, with up to 0.2 more from
+  mismatch. About 0.17 V of drop was needed, so the copies were widened to
+  48/2 and the resistors doubled.
+
+Loop bench break elements
+  At 1 mHz the 1 GH break inductor loaded the string top with 6 Mohm and
+  tilted the DC phase by about 2 degrees. The break inductor and the
+  injection capacitor are now 1e12.
+
+Loop bench arithmetic
+  A failed crossing measure left the previous code's figure standing, and a
+  comparison on the complex first frequency point never tripped. The tests of
+  the bench caught both. Each measure is now preset to -1 and compared as a
+  real scalar.
 
 Whole-circuit trim one code low
   The first run of the trim bench fused code 13 where the DC search gave 14,
@@ -66,3 +106,36 @@ Double edges into the logic
   through an unknown state, and Icarus counted each as two rising edges, so
   the SAR ran twice as fast and ended on a wrong code. The bridges use one
   threshold at vdd/2.
+
+Trim range short of the process and resistor crossings
+  Run at the crossings of the ranges (see Crossings of the ranges), the DC
+  trim search ended on code 31 for a slow part with low resistors and on
+  code 0 for a fast part with high resistors. The kit's MOS corners also
+  move the poly sheets (res_high_po about 3% lower and res_generic_po about
+  5% higher at ss than at ff, measured on single strips at 27 C), so the
+  res_generic_po share of R_ref moves P by about 6% with the process. The
+  locked corners pair ss with high resistors, where the two effects partly
+  cancel. At the crossings they add, and the untrimmed output at mid code
+  spans -18.2% to +18.6%, beyond the 31 steps of 1.1%. A first widening
+  (4.26 kohm steps, body 4 x 99.79 um) gave codes 3 and 27 at 27 C, but the
+  whole-circuit trim at 125 C ended on code 2. The trim step is now 4.44
+  kohm (l = 8.311 um) and the string body 4 x 97.15 um. The codes found at
+  27 C and 1.8 V are 3 to 4 and 26 to 27 over 30 mismatch samples at those
+  two crossings, and the row trim_code_margin holds every corner's code at
+  least three steps from either end.
+
+Resistor strip cut by a tap
+  In the first drawn test of one strip a ptap ran under the res_high_po strip,
+  and Magic read the resistor as a fragment (w=0.145, l=0.54), so LVS failed.
+  Taps now keep clear of the resistor implant.
+
+Implant gaps between resistor strips
+  Strips placed one by one at the generator's 1.17 um pitch left 0.26 um gaps
+  between their p+ implants (psdm.1, 65 errors in KLayout's deck). One psdm
+  box now covers the whole strip array.
+
+Contacts crowding where tap bars meet the ring
+  The mirror rows' tap bars ran into the guard ring with contacts at another
+  pitch, so contacts nearly touched where they crossed (licon.2, 10 errors in
+  KLayout's deck and 7 in Magic's). The bars keep their contacts 1 um inside
+  the ring, while their tap still joins it.

@@ -37,10 +37,4 @@ xmcb2 iout_b vsw db2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=1 ad=1.16 as=1.16 
 xmcb3 iout_b vsw db3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcb4 iout_b vsw db4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcb5 iout_b vsw db5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-cibias ibias vss 10f
-crange range vss 5f
-ciout_a iout_a vss 10f
-ciout_b iout_b vss 10f
 .ends

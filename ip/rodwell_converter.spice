@@ -1,17 +1,25 @@
 .subckt rodwell_converter vdd vss vbg fb top code0 code1 code2 code3 code4 half pgate iref ibias isense
 
-* ota bias, two pmos units into a diode that the tail mirrors
-* l=4 for tail output resistance, tail near 0.47 v at slow, -40 c
-xbias0 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xbias1 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* ota bias, two degenerated pmos copies into a diode that the tail mirrors
+* the copies, the tail and the load diode close a positive loop around pgate. the source resistors
+* hold its gain near 0.3 (0.37 at fast). a drop of 90 mv would leave 0.53 at fast.
+xbias0 nbias pgate sbias0 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ twelve units wide, so 0.17 v of drop still leaves 0.47 ua
+xrbias0_1 vdd sbias0_1 vss sky130_fd_pr__res_high_po w=0.69 l=191 $ 360 kohm in four segments
+xrbias0_2 sbias0_1 sbias0_2 vss sky130_fd_pr__res_high_po w=0.69 l=191
+xrbias0_3 sbias0_2 sbias0_3 vss sky130_fd_pr__res_high_po w=0.69 l=191
+xrbias0_4 sbias0_3 sbias0 vss sky130_fd_pr__res_high_po w=0.69 l=191
+xbias1 nbias pgate sbias1 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xrbias1_1 vdd sbias1_1 vss sky130_fd_pr__res_high_po w=0.69 l=191
+xrbias1_2 sbias1_1 sbias1_2 vss sky130_fd_pr__res_high_po w=0.69 l=191
+xrbias1_3 sbias1_2 sbias1_3 vss sky130_fd_pr__res_high_po w=0.69 l=191
+xrbias1_4 sbias1_3 sbias1 vss sky130_fd_pr__res_high_po w=0.69 l=191
+* l=4 for tail output resistance, tail near 0.50 v at slow, -40 c
 xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ota
 * fb sits on the diode side of the load, so a rising top raises pgate
 * input pair w/l 4 in weak inversion for gm and a low tail
-* the tail bias closes a second loop through pgate, so the dc gain of the broken loop takes the sign of the ota offset.
-* the w/l 4 load keeps it positive at the nominal corners, and the phase at crossover does not depend on it.
 xinfb mirror fb tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinbg pgate vbg tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xloadd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -37,53 +45,55 @@ xibias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=
 xisense isense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * miller compensation
-* 3.2 pf and 19 kohm give 62 degrees at fast, 76 at slow
+* 3.2 pf and 19 kohm give 71 degrees at fast, 82 at slow
 xcomp pgate zero sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xnull zero top vss sky130_fd_pr__res_high_po w=0.69 l=40
 
 * string body
 * long pieces keep the head resistance, which has no temperature coefficient in the models, near 1% of the body.
-* the length centres the trim range on the corner and mismatch spread (codes 4 to 27 of 0 to 31)
-xbody0 top body0 vss sky130_fd_pr__res_high_po w=0.69 l=107.01
-xbody1 body0 body1 vss sky130_fd_pr__res_high_po w=0.69 l=107.01
-xbody2 body1 body2 vss sky130_fd_pr__res_high_po w=0.69 l=107.01
-xbody3 body2 seg16 vss sky130_fd_pr__res_high_po w=0.69 l=107.01
+* the length centres the trim range between a slow part with low resistors and a fast part with high ones
+xbody0 top body0 vss sky130_fd_pr__res_high_po w=0.69 l=97.15
+xbody1 body0 body1 vss sky130_fd_pr__res_high_po w=0.69 l=97.15
+xbody2 body1 body2 vss sky130_fd_pr__res_high_po w=0.69 l=97.15
+xbody3 body2 seg16 vss sky130_fd_pr__res_high_po w=0.69 l=97.15
 
-* trim segments of one-step units, 3.14 kohm each
-xr16_0 seg16 s16_0 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_1 s16_0 s16_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_2 s16_1 s16_2 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_3 s16_2 s16_3 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_4 s16_3 s16_4 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_5 s16_4 s16_5 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_6 s16_5 s16_6 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_7 s16_6 s16_7 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_8 s16_7 s16_8 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_9 s16_8 s16_9 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_10 s16_9 s16_10 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_11 s16_10 s16_11 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_12 s16_11 s16_12 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_13 s16_12 s16_13 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_14 s16_13 s16_14 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr16_15 s16_14 seg8 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr8_0 seg8 s8_0 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr8_1 s8_0 s8_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr8_2 s8_1 s8_2 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr8_3 s8_2 s8_3 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr8_4 s8_3 s8_4 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr8_5 s8_4 s8_5 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr8_6 s8_5 s8_6 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr8_7 s8_6 seg4 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr4_0 seg4 s4_0 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr4_1 s4_0 s4_1 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr4_2 s4_1 s4_2 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr4_3 s4_2 seg2 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr2_0 seg2 s2_0 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr2_1 s2_0 seg1 vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xr1_0 seg1 seghalf vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+* trim segments of one-step units, 4.44 kohm each
+* the kit's mos corners also move the poly sheets, so the output spreads -18 to +19% at mid code over
+* process and resistor corners together, and 31 steps must span an output ratio of about 1.5
+xr16_0 seg16 s16_0 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_1 s16_0 s16_1 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_2 s16_1 s16_2 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_3 s16_2 s16_3 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_4 s16_3 s16_4 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_5 s16_4 s16_5 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_6 s16_5 s16_6 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_7 s16_6 s16_7 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_8 s16_7 s16_8 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_9 s16_8 s16_9 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_10 s16_9 s16_10 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_11 s16_10 s16_11 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_12 s16_11 s16_12 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_13 s16_12 s16_13 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_14 s16_13 s16_14 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr16_15 s16_14 seg8 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr8_0 seg8 s8_0 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr8_1 s8_0 s8_1 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr8_2 s8_1 s8_2 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr8_3 s8_2 s8_3 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr8_4 s8_3 s8_4 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr8_5 s8_4 s8_5 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr8_6 s8_5 s8_6 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr8_7 s8_6 seg4 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr4_0 seg4 s4_0 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr4_1 s4_0 s4_1 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr4_2 s4_1 s4_2 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr4_3 s4_2 seg2 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr2_0 seg2 s2_0 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr2_1 s2_0 seg1 vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xr1_0 seg1 seghalf vss sky130_fd_pr__res_high_po w=0.69 l=8.311
 * half step is two units in parallel
-xrh_0 seghalf vss vss sky130_fd_pr__res_high_po w=0.69 l=5.558
-xrh_1 seghalf vss vss sky130_fd_pr__res_high_po w=0.69 l=5.558
+xrh_0 seghalf vss vss sky130_fd_pr__res_high_po w=0.69 l=8.311
+xrh_1 seghalf vss vss sky130_fd_pr__res_high_po w=0.69 l=8.311
 
 * segment bypass switches
 * w=20 gives 49 ohm (0.02% of the string) with 0.24 v on the source at slow, -40 c, 1.62 v

@@ -12,10 +12,14 @@ xrr1 sref rref vss sky130_fd_pr__res_high_po w=0.69 l=80 $ unit segment, 38.2 ko
 xrr2 sref rref vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrr3 sref rref vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrr4 sref rref vss sky130_fd_pr__res_high_po w=0.69 l=80
-xrg1 rref rref1 sky130_fd_pr__res_generic_po w=1 l=150.36 $ 29 kohm in all, length trims i_unit to 1.00 uA
-xrg2 rref1 rref2 sky130_fd_pr__res_generic_po w=1 l=150.36
-xrg3 rref2 rref3 sky130_fd_pr__res_generic_po w=1 l=150.36
-xrg4 rref3 vss sky130_fd_pr__res_generic_po w=1 l=150.36
+xrg1 rref rref1 sky130_fd_pr__res_generic_po w=1 l=75.18 $ 29 kohm in eight pieces, length trims i_unit to 1.00 uA
+xrg2 rref1 rref2 sky130_fd_pr__res_generic_po w=1 l=75.18
+xrg3 rref2 rref3 sky130_fd_pr__res_generic_po w=1 l=75.18
+xrg4 rref3 rref4 sky130_fd_pr__res_generic_po w=1 l=75.18
+xrg5 rref4 rref5 sky130_fd_pr__res_generic_po w=1 l=75.18
+xrg6 rref5 rref6 sky130_fd_pr__res_generic_po w=1 l=75.18
+xrg7 rref6 rref7 sky130_fd_pr__res_generic_po w=1 l=75.18
+xrg8 rref7 vss sky130_fd_pr__res_generic_po w=1 l=75.18
 
 * unit legs, output a
 xma1 da1 ngate sa1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -91,17 +95,4 @@ xrb5_4 sb5_3 sb5_4 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrb5_5 sb5_4 sb5_5 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrb5_6 sb5_5 vss vss sky130_fd_pr__res_high_po w=0.69 l=80
 
-* wire loads
-ciref iref vss 10f
-cngate ngate vss 10f
-cda1 da1 vss 3f
-cda2 da2 vss 3f
-cda3 da3 vss 3f
-cda4 da4 vss 3f
-cda5 da5 vss 3f
-cdb1 db1 vss 3f
-cdb2 db2 vss 3f
-cdb3 db3 vss 3f
-cdb4 db4 vss 3f
-cdb5 db5 vss 3f
 .ends

@@ -52,11 +52,15 @@ def tool(name):
     return path
 
 
-def run_bench(folder, bench, bias=None, cells=(), temp=27, vdd=1.8, logic=None, **params):
+def run_bench(folder, bench, bias=None, cells=(), temp=27, vdd=1.8, logic=None, blocks=None, **params):
     shutil.copytree(ROOT / "benches", folder / "benches")
     (folder / "ip").mkdir()
     if bias:
         shutil.copy(CASES / bias, folder / "ip" / "rodwell_bias.spice")
+
+    # stand-ins of blocks that a bench includes from ip/ by name
+    for block, case in (blocks or {}).items():
+        shutil.copy(CASES / case, folder / "ip" / f"{block}.spice")
     if logic:
         (folder / "build").mkdir()
         shutil.copy(logic, folder / "build" / "rodwell_trim_cosim.vvp")
@@ -221,18 +225,78 @@ def two_pole_loop(gain, pole1, pole2):
     return unity, margin
 
 
+def loop_case(gain, pole1, pole2, **codes):
+    # codes maps 0, 16 or 31 to that code's own (gain, pole1, pole2)
+    params = {}
+    for code in (0, 16, 31):
+        params[f"loop_gain_{code}"], params[f"loop_pole1_{code}"], params[f"loop_pole2_{code}"] = \
+            codes.get(f"code{code}", (gain, pole1, pole2))
+    return params
+
+
+def run_loop(folder, params):
+    return run_bench(folder, "loop.sp", cells=["loop_cells.spice"], **params)
+
+
 @pytest.mark.parametrize("gain, pole1, pole2", [(1000, 1e3, 2e6), (1000, 1e3, 5e5), (3000, 100, 1e6)],
                          ids=["66deg", "39deg", "74deg"])
 def test_phase_margin_deg_two_poles(tmp_path, gain, pole1, pole2):
-    run = run_bench(tmp_path, "loop.sp", cells=["loop_cells.spice"], loop_gain=gain, loop_pole1=pole1, loop_pole2=pole2)
+    run = run_loop(tmp_path, loop_case(gain, pole1, pole2))
     unity, margin = two_pole_loop(gain, pole1, pole2)
     assert run.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
     assert run.figure("unity_hz") == pytest.approx(unity, rel=0.01)
     assert run.figure("dc_gain_db") == pytest.approx(20 * math.log10(gain), abs=0.01)
+    assert run.figure("dc_phase_deg") == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("worst, other", [("code0", "code31"), ("code31", "code0")])
+def test_phase_margin_deg_worst_code(tmp_path, worst, other):
+    # 39 degrees at one end of the trim range, 66 at the other and 74 at mid-scale
+    codes = {worst: (1000, 1e3, 5e5), other: (1000, 1e3, 2e6), "code16": (3000, 100, 1e6)}
+    run = run_loop(tmp_path, loop_case(*codes["code16"], **codes))
+    unity, margin = two_pole_loop(*codes[worst])
+    assert run.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
+
+    # the highest crossover and the lowest gain, wherever they lie
+    assert run.figure("unity_hz") == pytest.approx(two_pole_loop(*codes[other])[0], rel=0.01)
+    assert run.figure("dc_gain_db") == pytest.approx(60, abs=0.01)
+
+
+@pytest.mark.parametrize("negative", ["code0", "code16", "code31"])
+def test_dc_phase_deg_negative_gain_at_one_code(tmp_path, negative):
+    # a loop that is negative at dc reads 180 degrees, whichever code it is at
+    run = run_loop(tmp_path, loop_case(1000, 1e3, 2e6, **{negative: (-1000, 1e3, 2e6)}))
+    assert run.figure("dc_phase_deg") == pytest.approx(180, abs=0.01)
+
+
+def test_dc_phase_deg_negative_gain_at_every_code(tmp_path):
+    run = run_loop(tmp_path, loop_case(-3000, 100, 1e6))
+    assert run.figure("dc_phase_deg") == pytest.approx(180, abs=0.01)
+
+
+@pytest.mark.parametrize("gain, expected", [(1000, 0.2865), (-1000, 179.7135)], ids=["positive", "negative"])
+def test_dc_phase_deg_pole_near_dc(tmp_path, gain, expected):
+    # a pole at 0.2 hz, as low as the bench allows, is 0.29 degrees in from the real axis at 1 mhz
+    run = run_loop(tmp_path, loop_case(gain, 0.2, 2e6))
+    assert run.figure("dc_phase_deg") == pytest.approx(expected, abs=0.002)
+
+
+def test_dc_phase_deg_pole_at_the_lowest_frequency(tmp_path):
+    # with the dominant pole at 50 mhz, 1 mhz is no longer dc, so the bench must not print the figure
+    run = run_loop(tmp_path, loop_case(1000, 1e3, 2e6, code16=(1e6, 0.05, 2e6)))
+    assert "dc_phase_deg" not in run.figures
+    assert run.errors
 
 
 def test_phase_margin_deg_gain_below_0db(tmp_path):
-    run = run_bench(tmp_path, "loop.sp", cells=["loop_cells.spice"], loop_gain=0.5, loop_pole1=1e3, loop_pole2=5e5)
+    run = run_loop(tmp_path, loop_case(0.5, 1e3, 5e5))
+    assert run.errors
+    assert "phase_margin_deg" not in run.figures
+
+
+def test_phase_margin_deg_gain_below_0db_at_last_code(tmp_path):
+    # the failed crossing at code 31 must not reuse the crossing found at the codes before it
+    run = run_loop(tmp_path, loop_case(1000, 1e3, 2e6, code31=(0.5, 1e3, 5e5)))
     assert run.errors
     assert "phase_margin_deg" not in run.figures
 

@@ -2,13 +2,17 @@
 
 .subckt rodwell_converter vdd vss vbg fb top code0 code1 code2 code3 code4 half pgate iref ibias isense
 
-* inverting gain, then two buffered rc poles
-egain drive vss vbg fb {loop_gain}
-rpole1 drive pole1 1k
-cpole1 pole1 vss {1/(6.283185307179586*1000*loop_pole1)}
-ebuffer buffered vss pole1 vss 1
-rpole2 buffered top 1k
-cpole2 top vss {1/(6.283185307179586*1000*loop_pole2)}
+* the bench sets codes 0, 16 and 31, told apart by code4 and code0
+bselect0 select0 vss v = 1 - v(code4)/v(vdd)
+bselect16 select16 vss v = v(code4)/v(vdd)*(1 - v(code0)/v(vdd))
+bselect31 select31 vss v = v(code4)/v(vdd)*v(code0)/v(vdd)
+
+* inverting gain, then two poles, each a conductance into 1 pf
+bgain drive vss v = ({loop_gain_0}*v(select0) + {loop_gain_16}*v(select16) + {loop_gain_31}*v(select31))*(v(vbg) - v(fb))
+bpole1 pole1 vss i = 6.283185307179586e-12*({loop_pole1_0}*v(select0) + {loop_pole1_16}*v(select16) + {loop_pole1_31}*v(select31))*(v(pole1) - v(drive))
+cpole1 pole1 vss 1p
+bpole2 top vss i = 6.283185307179586e-12*({loop_pole2_0}*v(select0) + {loop_pole2_16}*v(select16) + {loop_pole2_31}*v(select31))*(v(top) - v(pole1))
+cpole2 top vss 1p
 
 rpgate pgate vss 1meg
 riref iref vss 1meg

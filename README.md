@@ -52,55 +52,51 @@ half a step.
 
 ## Results
 
-Figures of the whole `signoff run signoff/rodwell_bias.toml`, run on the
-schematic of every block (no block is drawn yet), with the corners of the
-locked limits: typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and
-cap high) and fast (ff, 125 C, 1.98 V, res and cap low). Every figure below
-comes from that whole run on the sources of this commit (report in
-build/signoff/rodwell_bias/report.json), and every one is from the schematic.
+Figures of one whole `make test` (the CI run, with every configuration in
+signoff/), on the sources of the commit that last changed this table. The
+mirror and cascode blocks are drawn by layout/core.py and every row simulates
+their extracted netlists (capacitance only). The converter, start-up and
+comparator stay schematic, with estimated wire loads. The corners are those
+of the locked limits, typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res
+and cap high) and fast (ff, 125 C, 1.98 V, res and cap low), and two of the
+project's own that pair the transistors against the resistors:
+slow_mos_low_res (ss, -40 C, 1.62 V, res and cap low) and fast_mos_high_res
+(ff, 125 C, 1.98 V, res and cap high).
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| function_typical | at most 3% | 0.088% | typical |
-| function_corners | at most 3% | 0.548% | fast |
-| trimmed_error | at most 3% | 1.233% | fast at 27 C and 1.8 V, mismatch sample 24 of 30 |
-| drift | at most 5% (stretch 3%) | 1.524% | slow |
-| line | at most 2% | 0.247% | fast |
-| output_resistance | at least 50 Mohm (stretch 200) | 1545 Mohm | slow at 125 C |
-| compliance | at most 1% | 0.042% | slow |
-| startup | at most 50 us | 0.75 us | typical at 1.62 V |
-| startup_final (project row) | at most 8.15% | 1.29% | fast at 1.62 V |
-| stability | at least 50 deg | 62.4 deg | fast |
-| supply_current | at most 30 uA | 16.05 uA | typical |
-| comparator_offset | sigma at most 3 mV | 1.49 mV | fast at 27 C and 1.8 V, 30 samples |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | pending |
+| Row | Limit | Worst figure | Where | View |
+|---|---|---|---|---|
+@ROWS@
 
-Drift, line, output resistance and compliance are specified on the extracted
-layout. They run on the schematic until the core is drawn, and the pending
-list says so.
+The project's rows are its own, in signoff/rodwell_bias.toml and the two
+analog configurations, and hold cases that the locked rows do not reach.
+Stretch rows are printed and gate nothing.
 
 The trim bench runs the whole circuit in ngspice with the SAR logic in Icarus
 through d_cosim. The range pin is held low through the search, so the logic
 itself must force the 5 uA range. The fused code is latched from trim_code on
 trim_done, trim_en is dropped, and both outputs are measured in both ranges.
-Over the 30 mismatch samples at 27 C and 1.8 V the fused codes are 10 to 14
-at typical, 4 to 7 at slow and 23 to 27 at fast, so no sample reaches an end
-code. At the unfused code (16) the outputs are -13.8% to +11.2% off target
-across those samples.
+@TRIMTEXT@
 
-CPU time on this 8-core machine: one trim run (slow corner, one mismatch
-sample) takes 6.7 s, and the whole `signoff run` takes 17 minutes of CPU in
-2 minutes 15 s of wall time.
+The crossings of the ranges (slow and cold at 1.98 V, fast and hot at
+1.62 V, and transistors against resistors at both temperature ends) were run
+outside CI with `make crossings`. Their figures and trim codes are in the
+document Crossings of the ranges.
+
+@CPU@
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit trimmed by its own logic at the typical corner, printing the code and both outputs in both ranges |
-| `make test` | what CI runs: the RTL testbench, the tests of the benches' measurement code, then `signoff run` on every configuration in signoff/, and the pending list |
+| `make layout` | draws the mirror and cascode blocks into build/layout |
+| `make pex` | extracts the drawn blocks (capacitance only) into build/extracted |
+| `make test` | what CI runs: the layout, the RTL testbench, the tests of the benches' measurement code, then `signoff run` on every configuration in signoff/, and the pending list |
 
 `make trim` runs the trim bench at the three corners with its mismatch
-samples, and `make rtl-test` runs the SAR's own testbench.
+samples, `make crossings` runs every bench once at the crossings of the
+ranges, and `make rtl-test` runs the SAR's own testbench. The targets
+model-check and datasheet are not built yet and stand in the pending list.
 
 ## Sign-off
 
@@ -118,10 +114,45 @@ specification that is not built yet.
 | ip | one block a file, and rodwell_bias.spice, the analog top |
 | rtl | rodwell_trim.sv (SAR and code multiplexer) and its d_cosim wrapper |
 | tb | the SAR's self-checking testbench |
-| benches | the ngspice decks, their shared fixture and the DC trim search |
-| signoff | the configuration, the copied limits and the pending list |
+| layout | core.py, the klayout.db script of the drawn core |
+| benches | the ngspice decks, their shared fixture, the DC trim search and the crossings' configuration |
+| signoff | the models configuration of the whole circuit, the copied limits, one analog configuration a drawn block, and the pending list |
 | tests | tests of the benches' measurement code, with their stand-in netlists |
-| doc | design review table and design failures |
+| doc | design review table, design failures, crossings of the ranges, and the pictures of the drawn blocks |
+
+## Drawn core
+
+layout/core.py draws the mirror and cascode blocks with klayout.db. The
+devices are the kit's own, made by Magic's device generators, and the script
+places and wires them on fixed tracks.
+
+| Block | Drawing | Area | Wiring |
+|---|---|---|---|
+| rodwell_mirror | 12 devices of four W=10 L=2 fingers in two rows of 26 with a dummy at each end, common centroid with the reference pair at the centre; 64 res_high_po strips of the unit legs and R_ref in one interleaved array with a dummy at each end; 8 res_generic_po pieces of R_ref in their own array with dummies; ptap guard ring | @MIRRORAREA@ | @MIRRORC@ |
+| rodwell_cascode | 10 cascodes in one row interleaved a/b between two dummies, each output's drains joined with equal stubs; bias diode and its 8 strips beside them with dummy strips; range switches and inverters outside the row; ptap guard ring | @CASCODEAREA@ | @CASCODEC@ |
+
+Both pass the kit's KLayout DRC deck and Magic's full rules with no error, and
+LVS (Magic and netgen) matches. `make layout` writes the GDS under
+build/layout and `make pex` the extracted netlists. Neither is committed.
+doc/rodwell_mirror.png and doc/rodwell_cascode.png are drawn from the GDS by
+`layout/core.py --png`.
+
+## Departures from the specification's description
+
+Two departures are forced by the kit. Both were run as variants, outside CI,
+with the drift bench at the three locked corners (``signoff sim
+signoff/rodwell_bias.toml drift``, no mismatch), on the sources before the
+trim string was widened, where the design gave 1.31%, 1.53% and 1.07% at
+typical, slow and fast.
+
+| Departure | Variant as the description has it | Its drift at typical, slow, fast |
+|---|---|---|
+| The mirror's reference leg runs at 2.5 times the unit legs' current density (two unit devices at 5 uA) | equal density: five unit devices on R_ref = R_unit / 5, all res_high_po | 5.39%, 5.43%, 5.30%, over the 5% limit |
+| The string is all res_high_po and the res_generic_po share sits in R_ref | a quarter of the string body in res_generic_po, R_ref all res_high_po | 3.65%, 4.00%, 3.23% |
+
+With equal density the ratio of the mirror is flat in temperature and the
+output drifts like V/R of res_high_po. A res_generic_po share in the string
+only steepens the fall of V/R, while in R_ref it raises the PTAT slope of P.
 
 ## Departures from the plan
 
@@ -132,3 +163,14 @@ resistor is about 75% res_generic_po, because the simulated gate-voltage
 difference of the mirror is 28 mV rather than 33 mV. The trim_ref pin is loaded
 with 10 pF in every bench, like the iout_a pin, which balances the comparator's
 kickback.
+
+The OTA's tail-bias copies are twelve units wide (W=48, L=2) with 360 kohm
+of res_high_po in each source, about 0.17 V of drop, and carry about 0.47 uA
+each rather than 1 uA. That holds the inner loop through pgate, the copies,
+the tail and the load diode to a gain of 0.27 to 0.37 without mismatch, where
+90 mV of degeneration left 0.53 at fast.
+
+The trim step is 4.44 kohm of string, an output step of about 1.4% rather
+than 1.1%. The kit's MOS corners also move the poly sheets, so a slow part
+with low resistors and a fast part with high ones are 16% high and 20% low at
+mid code, and the 31 steps must span both with three codes to spare.
