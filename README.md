@@ -53,19 +53,39 @@ half a step.
 ## Results
 
 Figures of one whole `make test` (the CI run, with every configuration in
-signoff/), on the sources of the commit that last changed this table. The
-mirror and cascode blocks are drawn by layout/core.py and every row simulates
-their extracted netlists (capacitance only). The converter, start-up and
-comparator stay schematic, with estimated wire loads. The corners are those
-of the locked limits, typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res
-and cap high) and fast (ff, 125 C, 1.98 V, res and cap low), and two of the
-project's own that pair the transistors against the resistors:
-slow_mos_low_res (ss, -40 C, 1.62 V, res and cap low) and fast_mos_high_res
-(ff, 125 C, 1.98 V, res and cap high).
+signoff/), on the sources of commit 30fd313 (the commit that wrote this table
+changed the README alone). The mirror and cascode blocks are drawn by
+layout/core.py and every row simulates their extracted netlists (capacitance
+only). The converter, start-up and comparator stay schematic, with estimated
+wire loads. In the table, the view "extracted core" means the two drawn blocks
+extracted and the other three schematic. The corners are those of the locked
+limits, typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high)
+and fast (ff, 125 C, 1.98 V, res and cap low), and two of the project's own
+that pair the transistors against the resistors: slow_mos_low_res (ss, -40 C,
+1.62 V, res and cap low) and fast_mos_high_res (ff, 125 C, 1.98 V, res and cap
+high).
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-@ROWS@
+| function_typical | at most 3% | 0.786% | typical | extracted core |
+| function_corners | at most 3% | 0.945% | slow | extracted core |
+| trimmed_error | at most 3% | 1.380% | fast at 27 C and 1.8 V, mismatch sample 16 of 30 | extracted core |
+| drift | at most 5% (stretch 3%) | 1.594% | fast_mos_high_res | extracted core |
+| line | at most 2% | 0.244% | fast_mos_high_res | extracted core |
+| output_resistance | at least 50 Mohm (stretch 200) | 1535 Mohm | slow at 125 C | extracted core |
+| compliance | at most 1% | 0.041% | slow | extracted core |
+| startup | at most 50 us | 1.95 us | slow at 1.62 V | extracted core |
+| stability | at least 50 deg | 70.1 deg | fast | extracted core |
+| supply_current | at most 30 uA | 14.08 uA | typical | extracted core |
+| comparator_offset | sigma at most 3 mV | 1.49 mV | fast at 27 C and 1.8 V, 30 samples | schematic |
+| startup_final (project) | at most 8.15% | 0.953% | slow at 1.62 V | extracted core |
+| loop_dc_phase (project) | at most 90 deg | 0.0028 deg | slow, sample 25 of 30 | extracted core |
+| drift_mismatch (project) | at most 5% (stretch 3%) | 1.544% | slow, sample 11 of 30 | extracted core |
+| trim_code_margin (project) | 3 to 28 | 3 | fast_mos_high_res (27 at slow_mos_low_res) | extracted core |
+| unit_copy (rodwell_mirror) | sigma at most 0.5% | 0.390% | fast, 30 samples | extracted mirror |
+| cascode_rout (rodwell_cascode) | at least 50 Mohm | 1739 Mohm | slow at 125 C | extracted cascode, mirror schematic as its source stage |
+| drc and lvs (rodwell_mirror, rodwell_cascode) | no error, match | no error, match | | drawn |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
 
 The project's rows are its own, in signoff/rodwell_bias.toml and the two
 analog configurations, and hold cases that the locked rows do not reach.
@@ -75,14 +95,21 @@ The trim bench runs the whole circuit in ngspice with the SAR logic in Icarus
 through d_cosim. The range pin is held low through the search, so the logic
 itself must force the 5 uA range. The fused code is latched from trim_code on
 trim_done, trim_en is dropped, and both outputs are measured in both ranges.
-@TRIMTEXT@
+Over the 30 mismatch samples at 27 C and 1.8 V the fused codes are 11 to 13
+at typical, 7 to 8 at slow and 20 to 22 at fast, and without mismatch 27 at
+slow_mos_low_res and 3 at fast_mos_high_res, so no code comes within two
+steps of an end. At the unfused code (16) the outputs are -14.5% to +9.1% off
+target across those samples, and +16.3% and -20.4% at the two crossing
+corners.
 
 The crossings of the ranges (slow and cold at 1.98 V, fast and hot at
 1.62 V, and transistors against resistors at both temperature ends) were run
 outside CI with `make crossings`. Their figures and trim codes are in the
 document Crossings of the ranges.
 
-@CPU@
+The whole .ci/run that made these figures, with make test and its three
+configurations, took 38 minutes of CPU in 5 minutes 13 s of wall time on this
+8-core machine, on a clean clone with an empty HOME.
 
 ## Use
 
@@ -128,8 +155,8 @@ places and wires them on fixed tracks.
 
 | Block | Drawing | Area | Wiring |
 |---|---|---|---|
-| rodwell_mirror | 12 devices of four W=10 L=2 fingers in two rows of 26 with a dummy at each end, common centroid with the reference pair at the centre; 64 res_high_po strips of the unit legs and R_ref in one interleaved array with a dummy at each end; 8 res_generic_po pieces of R_ref in their own array with dummies; ptap guard ring | @MIRRORAREA@ | @MIRRORC@ |
-| rodwell_cascode | 10 cascodes in one row interleaved a/b between two dummies, each output's drains joined with equal stubs; bias diode and its 8 strips beside them with dummy strips; range switches and inverters outside the row; ptap guard ring | @CASCODEAREA@ | @CASCODEC@ |
+| rodwell_mirror | 12 devices of four W=10 L=2 fingers in two rows of 26 with a dummy at each end, common centroid with the reference pair at the centre; 64 res_high_po strips of the unit legs and R_ref in one interleaved array with a dummy at each end; 8 res_generic_po pieces of R_ref in their own array with dummies; ptap guard ring | 19022 um2 | 826.5 fF |
+| rodwell_cascode | 10 cascodes in one row interleaved a/b between two dummies, each output's drains joined with equal stubs; bias diode and its 8 strips beside them with dummy strips; range switches and inverters outside the row; ptap guard ring | 3381 um2 | 85.2 fF |
 
 Both pass the kit's KLayout DRC deck and Magic's full rules with no error, and
 LVS (Magic and netgen) matches. `make layout` writes the GDS under
