@@ -7,7 +7,7 @@ DRAWN := rodwell_mirror rodwell_cascode
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_mos_low_res slow_mos_low_res_hot \
              fast_mos_high_res fast_mos_high_res_cold
 
-.PHONY: all build layout pex sim trim crossings rtl-test test clean
+.PHONY: all build layout pex sim trim crossings rtl-test model-check logic flow datasheet test clean
 
 all: build layout
 
@@ -37,6 +37,23 @@ rtl-test: build/rodwell_trim_tb.vvp
 	tail -3 build/rodwell_trim_tb.log
 	grep -qx 'failures = 0' build/rodwell_trim_tb.log
 
+# model against the transistors at one corner, make model-check CORNER=slow for another
+CORNER ?= typical
+model-check: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# trim logic around the model, and the reset test
+logic:
+	signoff sim $(CONFIG) logic --corner typical
+
+# rodwell_trim through the stock OpenROAD flow on sky130hd
+flow:
+	signoff sim $(CONFIG) flow --corner typical
+
+# datasheet from the last whole run of the models configuration, and the model for the long sweeps
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/rodwell_bias
+
 # whole circuit with its trim logic, typical corner
 sim: build layout
 	signoff sim $(CONFIG) trim --corner typical --samples 0
@@ -57,6 +74,7 @@ test: build layout rtl-test
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
+	$(MAKE) datasheet || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

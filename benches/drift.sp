@@ -3,6 +3,10 @@ rodwell-bias drift over temperature with the trim code held
 .include benches/trim_dc.ctl
 .control
 
+* sweeps kept in the run folder for the datasheet
+set wr_singlescale
+set wr_vecnames
+
 * results kept in the const plot, which every analysis can see
 setplot const
 let drift = 0
@@ -15,6 +19,9 @@ foreach range 0 1
   let ia_27 = -i(vtester)
   let ib_27 = -i(vload_b)
   dc temp -40 125 5
+  let ia_sweep = -i(vtester)
+  let ib_sweep = -i(vload_b)
+  wrdata drift_range{$range}.dat ia_sweep ib_sweep
   let da = vecmax(abs(-i(vtester)/ia_27 - 1))
   let db = vecmax(abs(-i(vload_b)/ib_27 - 1))
   if da gt drift

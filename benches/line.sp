@@ -2,6 +2,10 @@ rodwell-bias line regulation from 1.62 to 1.98 V
 .include benches/fixture.inc
 .include benches/trim_dc.ctl
 .control
+* sweeps kept in the run folder for the datasheet
+set wr_singlescale
+set wr_vecnames
+
 setplot const
 let line = 0
 
@@ -11,6 +15,7 @@ foreach range 0 1
   dc vvdd 1.62 1.98 0.02
   let ia = -i(vtester)
   let ib = -i(vload_b)
+  wrdata line_range{$range}.dat ia ib
   let la = (vecmax(ia) - vecmin(ia))/ia[9]
   let lb = (vecmax(ib) - vecmin(ib))/ib[9]
   if la gt line

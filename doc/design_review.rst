@@ -4,7 +4,8 @@ Design review
 Three reviews of the plan worked concrete cases through it step by step. The
 first found R1 to R9 before the design started, the second S1 to S4 while the
 first circuit was built, and the third R10 to R15 on the first circuit and the
-plan for the drawn core, the model and the faults. Each fault is listed with the fix and the bench row or
+plan for the drawn core, the model and the faults. The fourth, L1 to L3, lists
+what the logic bench and the model bench found when they first ran. Each fault is listed with the fix and the bench row or
 run that now covers it. Figures marked "whole run" come from the
 ``signoff run`` named in the README. The others come from block simulations
 run while designing, outside CI, at the corner named.
@@ -116,11 +117,13 @@ Second review
        string that no longer follows it, and trim_done rises on code 0 or
        31.
      - A false result reported as valid.
-     - A synchronised low trim_en before completion aborts the search with
-       comp_en and trim_done low. trim_en must stay high until trim_done.
-     - RTL testbench tb/rodwell_trim_tb.sv (``make rtl-test``, run in CI).
-       The logic bench around the model, which must repeat it, is
-       pending.
+     - A low trim_en before completion aborts the search with comp_en and
+       trim_done low. trim_en must stay high until trim_done. The logic
+       bench later found that the synchronised trim_en alone left a window
+       of two cycles (see the fourth review, L1).
+     - RTL testbench tb/rodwell_trim_tb.sv (``make rtl-test``), and row
+       logic_bench, whose bench aborts at every cycle of the search and two
+       phases of the clock.
    * - S3
      - A start-up that never releases, or a stuck zero-current state,
        settles within 1% of its own final value and passes the settling
@@ -137,9 +140,8 @@ Second review
      - Wrong fused code on a retrim.
      - trim_done is forced low combinationally from a rising trim_en until
        the new search completes, and held after trim_en falls.
-     - RTL testbench tb/rodwell_trim_tb.sv (``make rtl-test``, run in CI).
-       The logic bench around the model, which must repeat it, is
-       pending.
+     - RTL testbench tb/rodwell_trim_tb.sv (``make rtl-test``), and row
+       logic_bench (second trims on a held result, L2).
 
 Third review
 ------------
@@ -182,16 +184,19 @@ then worked through case by case.
      - A planted fault that cannot fail.
      - The layout fault must change topology or size, for example one unit
        device drawn with a finger fewer.
-     - Pending row fault-layout, which carries the rule until the faults are
-       planted.
+     - Fault unit_leg_finger_short (leg b1 drawn with three fingers) in the
+       mirror's analog configuration, caught by its lvs item (W=40 in the
+       schematic, W=30 in the layout).
    * - R12
      - Once the mirror is drawn, every row simulates its extracted netlist,
        so a patch to its schematic reaches no figure.
      - A circuit fault that cannot fail.
      - Circuit faults go into blocks that stay schematic (converter,
        comparator, start-up), one of them moving a figure of the model.
-     - Pending rows fault-circuit-model and fault-circuit, which carry the
-       rule.
+     - Fault iref_four_units (converter) fails row trim_code_margin with
+       code 2 at typical, and the model bench's k_copy falls from 1.013 to
+       0.81. Fault comparator_output_inverted (comparator) fails
+       function_typical with code 31.
    * - R13
      - A tail biased from the degenerated mirror copies relative changes of
        iref with a gain near 0.9, so the inner loop stays near one.
@@ -207,11 +212,56 @@ then worked through case by case.
      - R_ref carries a res_generic_po share. The model is to take D in place
        as I_unit R_unit - I_ref R_ref.
      - drift bench at every corner, rows drift and drift_mismatch (30
-       samples at slow and fast). The model part is the pending row model.
+       samples at slow and fast). The model bench takes D from the currents
+       measured in the circuit, fitted over codes 0, the trim code and 31
+       at -40, 27 and 125 C, and row model_agreement holds it at every
+       corner.
    * - R15
      - One output step is larger than the 1% model limit, so a model that
        runs its own trim can land a code away from the transistors.
      - Model agreement fails by chance.
      - The model is given the transistors' code and half state and is also
        compared at codes 0 and 31.
-     - Pending row model, which carries the rule.
+     - model bench (benches/model.py), row model_agreement at every corner.
+
+Fourth review
+-------------
+
+The logic bench (tb/rodwell_logic_tb.sv around the SAR and the model) and the
+model bench were run against the RTL and the circuit as they stood, and their
+first failures were worked back to the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - trim_en falling one or two cycles before the end of a search is
+       still high behind the two-stage synchroniser. The SAR finishes on
+       decisions taken while the string already follows trim[4:0], and
+       trim_done rises with that code.
+     - A false result reported as valid (2072 failures counted on the first
+       run of the logic bench).
+     - The search also stops on the raw trim_en, in the cycle that it falls.
+     - row logic_bench.
+   * - L2
+     - A trim_en pulse across one or two rising clock edges after a held
+       result shows the old result as done from the fall of trim_en until
+       the synchronised start clears it.
+     - The tester can fuse an old code.
+     - The result is withdrawn at the first clock edge that sees a new
+       trim_en.
+     - row logic_bench.
+   * - L3
+     - D grows with the current in moderate inversion, 25.8 to 29.4 mV from
+       code 31 to code 0 at typical and 27 C, so a D fitted at the trim code
+       alone leaves 1.46% at code 31 at fast_mos_high_res.
+     - model_agreement fails at the ends of the range.
+     - D0 and D1 are fitted over codes 0, the trim code and 31 at three
+       temperatures, weighted by each leg's drop.
+     - row model_agreement, 0.58 to 0.74% at the five corners.

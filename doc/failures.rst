@@ -139,3 +139,48 @@ Contacts crowding where tap bars meet the ring
   pitch, so contacts nearly touched where they crossed (licon.2, 10 errors in
   KLayout's deck and 7 in Magic's). The bars keep their contacts 1 um inside
   the ring, while their tap still joins it.
+
+Model parameters taken at the trim code alone
+  The mirror's D rises with current in moderate inversion, from 25.8 mV at
+  code 31 to 29.4 mV at code 0 (typical, 27 C, read at the source nodes). A
+  D fitted at the trim code alone left the model 1.46% from the transistors
+  at code 31 at fast_mos_high_res, and 0.94% at typical. D0 and D1 are now a
+  least-squares fit over codes 0, the trim code and 31 at -40, 27 and 125 C,
+  weighted by each leg's drop, and the model agrees within 0.58 to 0.74% at
+  the five corners (model bench, signoff sim at each corner).
+
+Bench figures read with six digits
+  ngspice's echo of a vector prints six significant digits, too coarse for
+  fits of 0.1% effects. The model bench prints every figure with print,
+  which gives ten.
+
+A late abort reported a result
+  The logic bench's first run counted 2072 failures. A trim_en that fell one
+  or two cycles before the end of a search was still high behind the
+  two-stage synchroniser, so the SAR finished on decisions taken while the
+  string already followed trim[4:0], and trim_done rose with that code. The
+  search now stops on the raw trim_en as well.
+
+An old result shown after a short trim pulse
+  A trim_en pulse across one or two rising clock edges, after a held result,
+  showed the old result as done from the fall of trim_en until the
+  synchronised start cleared it, up to 1.5 cycles later. The result is now
+  withdrawn at the first edge that sees a new trim_en. The logic bench
+  counts 0 failures with both changes, and the RTL-alone bench still passes.
+
+Worst slack over both corners only
+  The flow's own finish report and metrics give the worst slack over all
+  corners together. A finish-stage script passed as POST_FINAL_REPORT_TCL
+  writes each corner's setup and hold slack with report_checks -scenes,
+  since report_worst_slack in this OpenROAD takes neither -corner nor -scene
+  (STA-0562).
+
+Placement density under the design's utilisation
+  With PLACE_DENSITY 0.5 below the 66% utilisation of the 60 x 60 um die,
+  global placement raised it with warning GPL-0302. It is set to 0.7.
+
+An empty routing report
+  When routing is clean the router's DRC report is an empty file, which
+  looks the same as a report never written. The flow script takes the count
+  from the route stage's metrics and checks it against the violations that
+  the report lists.

@@ -5,14 +5,14 @@ xmr1 ngate ngate sref vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=1
 xmr2 ngate ngate sref vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 rtie iref ngate sky130_fd_pr__res_generic_m1 w=1 l=1 $ metal link, iref and ngate are one net
 
-* reference resistor, about 38.5 kohm
+* reference resistor, about 40.3 kohm (9.6 high_po, 30.7 generic_po)
 * the generic_po share sets the temperature slope. the high_po part is four unit
 * segments in parallel, so it interdigitates with the unit legs.
 xrr1 sref rref vss sky130_fd_pr__res_high_po w=0.69 l=80 $ unit segment, 38.2 kohm
 xrr2 sref rref vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrr3 sref rref vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrr4 sref rref vss sky130_fd_pr__res_high_po w=0.69 l=80
-xrg1 rref rref1 sky130_fd_pr__res_generic_po w=1 l=75.18 $ 29 kohm in eight pieces, length trims i_unit to 1.00 uA
+xrg1 rref rref1 sky130_fd_pr__res_generic_po w=1 l=75.18 $ 30.7 kohm in eight pieces, length trims i_unit to 1.00 ua
 xrg2 rref1 rref2 sky130_fd_pr__res_generic_po w=1 l=75.18
 xrg3 rref2 rref3 sky130_fd_pr__res_generic_po w=1 l=75.18
 xrg4 rref3 rref4 sky130_fd_pr__res_generic_po w=1 l=75.18

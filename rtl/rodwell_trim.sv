@@ -64,12 +64,16 @@ module rodwell_trim (
       done         <= 1'b0;
       comp_en      <= 1'b1;
       comp_clk     <= 1'b0;
-    end else if (!enable && state != IDLE) begin
+    end else if (!(enable && trim_en) && state != IDLE) begin
+      // the raw trim_en stops the search in the cycle it falls, since the string already
+      // follows trim[4:0] and a decision taken then would be on the fused code
       state    <= IDLE;
       sar      <= 5'd0;
       comp_en  <= 1'b0;
       comp_clk <= 1'b0;
     end else begin
+      // an old result is withdrawn at the first edge of a new trim_en, before the synchroniser sees it
+      if (trim_en && !enable_last) done <= 1'b0;
       case (state)
         SETTLE: begin
           settle_count <= 1'b0;

@@ -52,18 +52,19 @@ half a step.
 
 ## Results
 
-Figures of one whole `make test` (the CI run, with every configuration in
-signoff/), on the sources of commit 30fd313 (the commit that wrote this table
-changed the README alone). The mirror and cascode blocks are drawn by
-layout/core.py and every row simulates their extracted netlists (capacitance
-only). The converter, start-up and comparator stay schematic, with estimated
-wire loads. In the table, the view "extracted core" means the two drawn blocks
-extracted and the other three schematic. The corners are those of the locked
-limits, typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high)
-and fast (ff, 125 C, 1.98 V, res and cap low), and two of the project's own
-that pair the transistors against the resistors: slow_mos_low_res (ss, -40 C,
-1.62 V, res and cap low) and fast_mos_high_res (ff, 125 C, 1.98 V, res and cap
-high).
+Every row of the specification is met, and every configuration in signoff/
+ends SIGNOFF PASS. The figures below are those of the whole `make test` named
+in doc/datasheet.rst, which gives every row with its corner, view and run,
+the schematic figure beside the extracted one, and the characteristic curves.
+The mirror and cascode blocks are drawn by layout/core.py and every row
+simulates their extracted netlists (capacitance only). The converter,
+start-up and comparator stay schematic, with estimated wire loads. In the
+table, the view "extracted core" means the two drawn blocks extracted and the
+other three schematic. The corners are those of the locked limits, typical
+(tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff,
+125 C, 1.98 V, res and cap low), and two of the project's own that pair the
+transistors against the resistors: slow_mos_low_res (ss, -40 C, 1.62 V, res
+and cap low) and fast_mos_high_res (ff, 125 C, 1.98 V, res and cap high).
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
@@ -78,14 +79,21 @@ high).
 | stability | at least 50 deg | 70.1 deg | fast | extracted core |
 | supply_current | at most 30 uA | 14.08 uA | typical | extracted core |
 | comparator_offset | sigma at most 3 mV | 1.49 mV | fast at 27 C and 1.8 V, 30 samples | schematic |
+| model_agreement | at most 1% | 0.745% | fast | model against the extracted core |
+| logic_bench | no failure | 0 | | RTL and model in Icarus |
+| logic_reset | no unknown output | 0 | | RTL in Icarus |
+| flow_setup_slack | at least 0 ns | 11996 ns | ss_n40C_1v60 | routed rodwell_trim |
+| flow_hold_slack | at least 0 ns | 0.11 ns | ff_n40C_1v95 | routed rodwell_trim |
+| flow_routing | no violation | 0 | | routed rodwell_trim |
+| flow_derate | at least 5% | 5% | both corners | routed rodwell_trim |
 | startup_final (project) | at most 8.15% | 0.953% | slow at 1.62 V | extracted core |
 | loop_dc_phase (project) | at most 90 deg | 0.0028 deg | slow, sample 25 of 30 | extracted core |
 | drift_mismatch (project) | at most 5% (stretch 3%) | 1.544% | slow, sample 11 of 30 | extracted core |
-| trim_code_margin (project) | 3 to 28 | 3 | fast_mos_high_res (27 at slow_mos_low_res) | extracted core |
+| trim_code_margin (project) | 3 to 28 | 3 to 27 | fast_mos_high_res, slow_mos_low_res | extracted core |
 | unit_copy (rodwell_mirror) | sigma at most 0.5% | 0.390% | fast, 30 samples | extracted mirror |
 | cascode_rout (rodwell_cascode) | at least 50 Mohm | 1739 Mohm | slow at 125 C | extracted cascode, mirror schematic as its source stage |
 | drc and lvs (rodwell_mirror, rodwell_cascode) | no error, match | no error, match | | drawn |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
+| faults | each caught | 4 of 4 | | see Planted faults |
 
 The project's rows are its own, in signoff/rodwell_bias.toml and the two
 analog configurations, and hold cases that the locked rows do not reach.
@@ -98,18 +106,61 @@ trim_done, trim_en is dropped, and both outputs are measured in both ranges.
 Over the 30 mismatch samples at 27 C and 1.8 V the fused codes are 11 to 13
 at typical, 7 to 8 at slow and 20 to 22 at fast, and without mismatch 27 at
 slow_mos_low_res and 3 at fast_mos_high_res, so no code comes within two
-steps of an end. At the unfused code (16) the outputs are -14.5% to +9.1% off
-target across those samples, and +16.3% and -20.4% at the two crossing
-corners.
+steps of an end.
 
 The crossings of the ranges (slow and cold at 1.98 V, fast and hot at
 1.62 V, and transistors against resistors at both temperature ends) were run
 outside CI with `make crossings`. Their figures and trim codes are in the
 document Crossings of the ranges.
 
-The whole .ci/run that made these figures, with make test and its three
-configurations, took 38 minutes of CPU in 5 minutes 13 s of wall time on this
-8-core machine, on a clean clone with an empty HOME.
+The whole signoff run of signoff/rodwell_bias.toml took 52 minutes of CPU in
+8 minutes 9 s of wall time on 7 of this machine's 8 cores.
+
+## Model
+
+model/rodwell_bias_model.sv is a real-number SystemVerilog model of each
+output's current, written as the design's equations: the string and R_ref
+resistors with their first- and second-order coefficients, the PMOS copy
+ratio k_copy, the mirror's source difference D (PTAT term plus a linear
+one), the supply slope and the range fingers. The model bench
+(benches/model.py) takes every parameter from block simulations at the
+corner it runs: the resistor pieces alone at -40, 27 and 125 C, the string
+measured inside the converter, k_copy and the supply slope in place, and D
+from the currents measured in the circuit as I_unit R_unit - I_ref R_ref. It
+trims the transistors by the DC search, gives the model that code and half
+state, and compares the two at that code and at codes 0 and 31, at -40, 27
+and 125 C, in both ranges. `make model-check` runs it at one corner.
+
+## Trim logic and flow
+
+rtl/rodwell_trim.sv is checked by two benches in Icarus. The RTL testbench
+(tb/rodwell_trim_tb.sv, `make rtl-test`) runs the SAR against a threshold.
+The logic bench (tb/rodwell_logic_tb.sv, `make logic`) runs it around the
+model, with the pin settling through the 200 kohm tester load, a comparator
+with an offset of either sign and the 50 kHz trim_clk, and checks the fused
+code against the model's best code for 148 parts at both ends of the range,
+in the middle and within microvolts of a code boundary, the normal-mode
+output, the range forced in trim, aborts at every cycle of the search, second
+trims and reset in the middle of a search. The reset test
+(tb/rodwell_reset_tb.sv) counts outputs left X or Z after reset.
+
+flow/ takes rodwell_trim through the machine's stock OpenROAD flow for
+sky130hd (`make flow`), with CORNERS = slow fast (ss_n40C_1v60 and
+ff_n40C_1v95), a 5% derate, trim_clk at 50 kHz and every port constrained.
+The design is 187 cells on a 60 x 60 um die. flow/run.py reads the flow's own
+reports and fails on any that is missing.
+
+## Planted faults
+
+Each is a patch in tests/faults/, applied by signoff to a copy of the
+project, and must fail a row that passes without it.
+
+| Fault | Where | Caught by |
+|---|---|---|
+| iref_four_units: the reference leg's PMOS copy has four units, not five | converter (schematic) | trim_code_margin, code 2 at typical (k_copy 0.81 in the model bench) |
+| comparator_output_inverted: the output buffer is driven from hold, not holdb | comparator (schematic) | function_typical, code 31 |
+| unit_leg_finger_short: leg b1 drawn with three fingers | layout/core.py | lvs of rodwell_mirror (W=30 in the layout, 40 in the schematic) |
+| sar_polarity: the SAR keeps a bit on the inverse of comp_out | rtl/rodwell_trim.sv | logic_bench |
 
 ## Use
 
@@ -118,12 +169,16 @@ configurations, took 38 minutes of CPU in 5 minutes 13 s of wall time on this
 | `make sim` | the whole circuit trimmed by its own logic at the typical corner, printing the code and both outputs in both ranges |
 | `make layout` | draws the mirror and cascode blocks into build/layout |
 | `make pex` | extracts the drawn blocks (capacitance only) into build/extracted |
-| `make test` | what CI runs: the layout, the RTL testbench, the tests of the benches' measurement code, then `signoff run` on every configuration in signoff/, and the pending list |
+| `make test` | what CI runs: the layout, the RTL testbench, the tests of the benches' measurement code, `signoff run` on every configuration in signoff/, the datasheet, and the pending list |
 
 `make trim` runs the trim bench at the three corners with its mismatch
 samples, `make crossings` runs every bench once at the crossings of the
-ranges, and `make rtl-test` runs the SAR's own testbench. The targets
-model-check and datasheet are not built yet and stand in the pending list.
+ranges, and `make rtl-test` runs the SAR's own testbench. `make model-check`
+compares the model with the transistors at one corner (CORNER=slow for
+another), `make logic` runs the logic bench and the reset test, and
+`make flow` the OpenROAD flow. `make datasheet` writes doc/datasheet.rst and
+its plots from the last whole run in build/signoff, running the model for the
+long sweeps and the extracted rows again on the schematic.
 
 ## Sign-off
 
@@ -132,7 +187,7 @@ the benches at the locked corners and holds each figure to the locked limits
 (`signoff help` describes it). Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints. That list also names every part of the
-specification that is not built yet.
+specification that is not built yet, and is empty now.
 
 ## Layout of the repository
 
@@ -140,12 +195,14 @@ specification that is not built yet.
 |---|---|
 | ip | one block a file, and rodwell_bias.spice, the analog top |
 | rtl | rodwell_trim.sv (SAR and code multiplexer) and its d_cosim wrapper |
-| tb | the SAR's self-checking testbench |
+| model | rodwell_bias_model.sv, the real-number model of the output current |
+| tb | the SAR's own testbench, the logic bench around the model and the reset test |
+| flow | the OpenROAD configuration, constraints and script of rodwell_trim |
 | layout | core.py, the klayout.db script of the drawn core |
-| benches | the ngspice decks, their shared fixture, the DC trim search and the crossings' configuration |
+| benches | the ngspice decks, their shared fixture, the DC trim search, the model and logic benches, and the crossings' configuration |
 | signoff | the models configuration of the whole circuit, the copied limits, one analog configuration a drawn block, and the pending list |
-| tests | tests of the benches' measurement code, with their stand-in netlists |
-| doc | design review table, design failures, crossings of the ranges, and the pictures of the drawn blocks |
+| tests | tests of the benches', flow's and datasheet's measurement code, with their stand-in inputs, and the planted faults |
+| doc | the datasheet and its generator, design review table, design failures, crossings of the ranges, and the plots |
 
 ## Drawn core
 
