@@ -54,7 +54,7 @@ half a step.
 
 Every row of the specification is met, and every configuration in signoff/
 ends SIGNOFF PASS. The figures below are those of the whole `make test` named
-in doc/datasheet.rst, which gives every row with its corner, view and run,
+in doc/datasheet.rst (its run R1), which gives every row with its corner, view and run,
 the schematic figure beside the extracted one, and the characteristic curves.
 The mirror and cascode blocks are drawn by layout/core.py and every row
 simulates their extracted netlists (capacitance only). The converter,
@@ -113,8 +113,12 @@ The crossings of the ranges (slow and cold at 1.98 V, fast and hot at
 outside CI with `make crossings`. Their figures and trim codes are in the
 document Crossings of the ranges.
 
-The whole signoff run of signoff/rodwell_bias.toml took 52 minutes of CPU in
-8 minutes 9 s of wall time on 7 of this machine's 8 cores.
+The whole .ci/run that made these figures, on a clean clone of commit 2d4ebd3
+with an empty HOME, took 48 minutes of CPU in 7 minutes 39 s of wall time on
+this 8-core machine. It ran the three configurations, the faults, the model,
+logic and flow benches, the tests of the project's own measurement code and
+make datasheet, and wrote the doc/datasheet.rst committed here (the commit that
+took it in changed only the datasheet and the README).
 
 ## Model
 
