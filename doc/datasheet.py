@@ -160,33 +160,18 @@ def save(fig, name):
     plt.close(fig)
 
 
-def plot_temperature(run):
-    fig, axes = figure("temperature", columns=2)
+def plot_corners(run, bench, xlabel, title, name):
+    fig, axes = figure(name, columns=2)
     for index, (axis, target) in enumerate(zip(axes, (1e-6, 5e-6))):
         for corner in CORNERS:
-            temp, out_a, out_b = read_sweep(run / "spec" / "drift" / corner / f"drift_range{index}.dat")
-            axis.plot(temp, [100 * (value / target - 1) for value in out_a], label=corner)
-        axis.set_title(f"iout_a, {target * 1e6:g} uA range")
-        axis.set_xlabel("temperature (C)")
+            sweep, out_a, out_b = read_sweep(run / "spec" / bench / corner / f"{bench}_range{index}.dat")
+            axis.plot(sweep, [100 * (value / target - 1) for value in out_a], label=corner)
+        axis.set_title(f"iout_a, {target * 1e6:g} uA range{title}", fontsize=8)
+        axis.set_xlabel(xlabel)
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("error from target (%)")
     axes[1].legend(fontsize=7)
-    save(fig, "datasheet_temperature.png")
-
-
-def plot_supply(run):
-    fig, axes = figure("supply", columns=2)
-    for index, (axis, target) in enumerate(zip(axes, (1e-6, 5e-6))):
-        for corner in CORNERS:
-            supply, out_a, out_b = read_sweep(run / "spec" / "line" / corner / f"line_range{index}.dat")
-            axis.plot(supply, [100 * (value / target - 1) for value in out_a], label=corner)
-        axis.set_title(f"iout_a, {target * 1e6:g} uA range, at each corner's temperature")
-        axis.title.set_fontsize(8)
-        axis.set_xlabel("vdd (V)")
-        axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("error from target (%)")
-    axes[1].legend(fontsize=7)
-    save(fig, "datasheet_supply.png")
+    save(fig, name)
 
 
 def plot_compliance(run):
@@ -302,8 +287,8 @@ def main():
         folder = Path(scratch)
         schematic = schematic_values(folder)
         runs["R4"] = f"signoff sim {CONFIG} drift line rout compliance --schematic --samples 0, made by make datasheet"
-        plot_temperature(run)
-        plot_supply(run)
+        plot_corners(run, "drift", "temperature (C)", ", at each corner's supply", "datasheet_temperature.png")
+        plot_corners(run, "line", "vdd (V)", ", at each corner's temperature", "datasheet_supply.png")
         plot_compliance(run)
         spans = plot_codes(model, run, folder)
         samples = plot_trimmed(values)
