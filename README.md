@@ -151,7 +151,8 @@ trims and reset in the middle of a search. The reset test
 flow/ takes rodwell_trim through the machine's stock OpenROAD flow for
 sky130hd (`make flow`), with CORNERS = slow fast (ss_n40C_1v60 and
 ff_n40C_1v95), a 5% derate, trim_clk at 50 kHz and every port constrained.
-The design is 187 cells on a 60 x 60 um die. flow/run.py reads the flow's own
+In the CI run named in the datasheet the routed design is 178 cells, 22 of them
+flip-flops and 30 tap cells, on a 60 x 60 um die. flow/run.py reads the flow's own
 reports and fails on any that is missing.
 
 ## Planted faults
