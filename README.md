@@ -113,8 +113,8 @@ The crossings of the ranges (slow and cold at 1.98 V, fast and hot at
 outside CI with `make crossings`. Their figures and trim codes are in the
 document Crossings of the ranges.
 
-The whole .ci/run that made these figures, on a clean clone of commit 2d4ebd3
-with an empty HOME, took 48 minutes of CPU in 7 minutes 39 s of wall time on
+The whole .ci/run that made these figures, on a clean clone of commit 5966a81
+with an empty HOME, took 47 minutes of CPU in 7 minutes 23 s of wall time on
 this 8-core machine. It ran the three configurations, the faults, the model,
 logic and flow benches, the tests of the project's own measurement code and
 make datasheet, and wrote the doc/datasheet.rst committed here (the commit that
