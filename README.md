@@ -43,7 +43,10 @@ code at 27 C and 1.8 V, and a tester fuses it into the trim pins.
 For a trim, iout_a is tied through 200 kohm (0.1%) to a 1.8 V tester rail and
 trim_en is raised. trim_en must stay high until trim_done is asserted, about
 15 clock cycles (300 us) later. A trim_en that falls earlier aborts the search
-with comp_en and trim_done low. trim_done is low from the rising edge of
+with comp_en and trim_done low. The search stops on trim_en itself in the
+cycle that it falls, so trim_en is timed like a synchronous input and must not change close
+to a rising trim_clk edge. The flow's constraints let it arrive up to 4 us
+after one, and the trim bench moves it 5 us before one. trim_done is low from the rising edge of
 trim_en until the new result is ready, so a second trim never shows the old
 result as done. The tester then fuses trim_code into trim[4:0] and drops
 trim_en. During trim the half-step segment of the string is shorted, and in
