@@ -22,8 +22,8 @@ foreach range 0 1
   let ia_sweep = -i(vtester)
   let ib_sweep = -i(vload_b)
   wrdata drift_range{$range}.dat ia_sweep ib_sweep
-  let da = vecmax(abs(-i(vtester)/ia_27 - 1))
-  let db = vecmax(abs(-i(vload_b)/ib_27 - 1))
+  let da = vecmax(abs(ia_sweep/ia_27 - 1))
+  let db = vecmax(abs(ib_sweep/ib_27 - 1))
   if da gt drift
     let drift = da
   end

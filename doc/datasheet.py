@@ -149,7 +149,7 @@ def model_parameters(model, run, corner):
     return values, int(printed["code"]), printed
 
 
-def figure(name, width=6.4, height=3.0, columns=1):
+def figure(width=6.4, height=3.0, columns=1):
     fig, axes = plt.subplots(1, columns, figsize=(width, height), dpi=100, squeeze=False)
     return fig, axes[0]
 
@@ -161,7 +161,7 @@ def save(fig, name):
 
 
 def plot_corners(run, bench, xlabel, title, name):
-    fig, axes = figure(name, columns=2)
+    fig, axes = figure(columns=2)
     for index, (axis, target) in enumerate(zip(axes, (1e-6, 5e-6))):
         for corner in CORNERS:
             sweep, out_a, out_b = read_sweep(run / "spec" / bench / corner / f"{bench}_range{index}.dat")
@@ -175,7 +175,7 @@ def plot_corners(run, bench, xlabel, title, name):
 
 
 def plot_compliance(run):
-    fig, axes = figure("compliance")
+    fig, axes = figure()
     axis = axes[0]
     for pin in "ab":
         voltage, current = read_sweep(run / "spec" / "compliance" / "slow" / f"compliance_{pin}.dat")
@@ -189,13 +189,13 @@ def plot_compliance(run):
     save(fig, "datasheet_compliance.png")
 
 
-def plot_codes(model, run, folder):
-    fig, axes = figure("codes", columns=2)
+def plot_codes(model, parameters, folder):
+    fig, axes = figure(columns=2)
     codes = range(32)
     temps = [-40.0 + 5.0 * step for step in range(34)]
     spans = {}
     for corner in CORNERS:
-        values, trim_code, _ = model_parameters(model, run, corner)
+        values, trim_code, _ = parameters[corner]
         cases = [(1.8, 27.0, code, 0, 1) for code in codes]
         cases += [(1.8, temp, code, 0, 1) for code in codes for temp in temps]
         currents = [pair[0] for pair in model.run_model(values, cases, folder)]
@@ -225,7 +225,7 @@ def plot_trimmed(values):
     samples = [value["value"] for value in values if value["row"] == "trimmed_error"]
     if len(samples) < 2:
         raise DatasheetError("the run holds no trimmed_error samples")
-    fig, axes = figure("trimmed", height=2.8)
+    fig, axes = figure(height=2.8)
     axis = axes[0]
     axis.hist(samples, bins=20, range=(0, 3), color="tab:blue")
     axis.axvline(3, color="grey", linestyle="--", linewidth=0.8)
@@ -290,9 +290,9 @@ def main():
         plot_corners(run, "drift", "temperature (C)", ", at each corner's supply", "datasheet_temperature.png")
         plot_corners(run, "line", "vdd (V)", ", at each corner's temperature", "datasheet_supply.png")
         plot_compliance(run)
-        spans = plot_codes(model, run, folder)
-        samples = plot_trimmed(values)
         parameters = {corner: model_parameters(model, run, corner) for corner in CORNERS}
+        spans = plot_codes(model, parameters, folder)
+        samples = plot_trimmed(values)
 
     # every row with its worst figure
     lines, misses = [], []
