@@ -1,12 +1,16 @@
 rodwell-bias converter loop gain, opened at the ota feedback input
 .include benches/sources.inc
 .include benches/pins.inc
+.include benches/modes.inc
 
 * the blocks of rodwell_bias, with the loop opened between top and fb
 xconverter vdd 0 vbg fb top code0 code1 code2 code3 code4 half pgate iref ibias isense rodwell_converter
 xstartup vdd 0 pgate isense rodwell_startup
-xmirror 0 iref ngate da1 da2 da3 da4 da5 db1 db2 db3 db4 db5 rodwell_mirror
-xcascode vdd 0 ibias range da1 da2 da3 da4 da5 db1 db2 db3 db4 db5 iout_a iout_b rodwell_cascode
+xmirror 0 iref ngate da1 da2 da3 da4 da5 db1 db2 db3 db4 db5 dc1 dc2 dc3 dc4 dc5 dd1 dd2 dd3 dd4 dd5
++ df1 df2 df3 df4 df5 rodwell_mirror
+xcascode vdd 0 ibias range sink0 sink1 sink2 sink3 da1 da2 da3 da4 da5 db1 db2 db3 db4 db5
++ dc1 dc2 dc3 dc4 dc5 dd1 dd2 dd3 dd4 dd5 df1 df2 df3 df4 df5 iout_a iout_b iout_c iout_d pref pbias rodwell_cascode
+xsource vdd 0 pref pbias range source0 source1 source2 source3 iout_a iout_b iout_c iout_d rodwell_source
 xcomparator vdd 0 trim_ref iout_a comp_clk comp_en comp_out rodwell_comparator
 
 * dc closed through the inductor, ac driven through the capacitor

@@ -7,6 +7,14 @@ alter vvdd dc = 1.8
 alter vrange_set dc = 1
 alter vhalf_set dc = 1
 
+* trim mode: iout_a sinks, the other outputs are off
+alter vsink0_set dc = 1
+foreach out 1 2 3
+  alter vsink{$out}_set dc = 0
+  alter vsource{$out}_set dc = 0
+end
+alter vsource0_set dc = 0
+
 * string bits from the msb, kept while the pin is below trim_ref
 let trim_code = 0
 foreach bit 4 3 2 1 0
@@ -20,8 +28,11 @@ foreach bit 4 3 2 1 0
 end
 echo "code = $&trim_code"
 
-* normal mode: half step in, outputs held at 0.9 V, corner supply back
+* normal mode: half step in, every output sinking into 0.9 V, corner supply back
 alter vhalf_set dc = 0
+foreach out 1 2 3
+  alter vsink{$out}_set dc = 1
+end
 alter rtester = 1
 alter vtester dc = 0.9
 alter vvdd dc = $&supply_corner

@@ -15,8 +15,8 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export DIE_AREA  = 0 0 60 60
-export CORE_AREA = 5 5 55 55
+export DIE_AREA  = 0 0 65 65
+export CORE_AREA = 5 5 60 60
 export PLACE_DENSITY = 0.7
 
 export SETUP_SLACK_MARGIN = 0.1

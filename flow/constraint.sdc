@@ -10,9 +10,9 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ports
-set data_inputs [get_ports {trim_en range_pin trim[*] comp_out}]
+set data_inputs [get_ports {trim_en range_pin en[*] src[*] trim[*] comp_out}]
 set reset_input [get_ports rst_n]
-set analog_outputs [get_ports {code[*] half comp_clk comp_en range}]
+set analog_outputs [get_ports {code[*] half comp_clk comp_en range sink[*] source[*]}]
 set tester_outputs [get_ports {trim_code[*] trim_done}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $data_inputs $reset_input]

@@ -40,6 +40,15 @@ xref2 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.
 xref3 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xref4 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
+* mirror gate decoupling
+* switching an output's fingers between pin and dump couples about 35 fC into the mirror's gate line, which
+* moved the other outputs by 1.5% for 20 ns against 17 pF of gates. four moscaps of 5.7 pF in inversion cut it to
+* a fifth. lvt, so each stays inverted with the gate line at 0.5 v at fast, 125 c
+xdecap0 vss iref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdecap1 vss iref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdecap2 vss iref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdecap3 vss iref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
 * cascode bias and start-up sense copies
 xibias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xisense isense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

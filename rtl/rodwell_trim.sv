@@ -3,6 +3,8 @@ module rodwell_trim (
     input  logic       rst_n,
     input  logic       trim_en,
     input  logic       range_pin,
+    input  logic [3:0] en,
+    input  logic [3:0] src,
     input  logic [4:0] trim,
     input  logic       comp_out,
     output logic [4:0] code,
@@ -10,6 +12,8 @@ module rodwell_trim (
     output logic       comp_clk,
     output logic       comp_en,
     output logic       range,
+    output logic [3:0] sink,
+    output logic [3:0] source,
     output logic [4:0] trim_code,
     output logic       trim_done
 );
@@ -113,6 +117,10 @@ module rodwell_trim (
   assign half      = trim_en;
   assign range     = range_pin | trim_en;
   assign trim_code = result;
+
+  // output modes, overridden in trim so that iout_a alone sinks into the tester load
+  assign sink   = trim_en ? 4'b0001 : en & ~src;
+  assign source = trim_en ? 4'b0000 : en & src;
 
   // a raw trim_en hides the old result until the synchroniser has seen it and the search has restarted
   assign trim_done = done & (enable_last | ~trim_en);

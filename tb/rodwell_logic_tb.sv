@@ -10,6 +10,8 @@ module rodwell_logic_part #(
     input logic   rst_n,
     input logic   trim_en,
     input logic   range_pin,
+    input logic   [3:0] en,
+    input logic   [3:0] src,
     input logic   measure,
     input integer round
 );
@@ -21,22 +23,27 @@ module rodwell_logic_part #(
   localparam real SETTLE_LIMIT = 0.1e-3;
   localparam real NEAR = 0.25e-3;  // a fraction of a millivolt
   localparam real PERIOD = 20000.0;
+  localparam real K_P = 0.93;  // away from 1, so that a sourcing output never reads as a sink negated
 
   logic [4:0] code, trim_code, fuse = 5'd16;
   logic half, comp_clk, comp_en, range, trim_done;
+  logic [3:0] sink, source;
   logic comp_out = 1'b0;
   real  vdd = 1.8, temp = 27.0;
-  real  iout_a, iout_b;
+  real  iout_a, iout_b, iout_c, iout_d;
 
   logic [4:0] probe_code;
   logic probe_half, probe_range;
-  real  probe_a, probe_b;
+  logic [3:0] probe_sink = 4'b0001, probe_source = 4'b0000;
+  real  probe_a, probe_b, probe_c, probe_d;
 
   rodwell_trim trim (
       .clk,
       .rst_n,
       .trim_en,
       .range_pin,
+      .en,
+      .src,
       .trim(fuse),
       .comp_out,
       .code,
@@ -44,21 +51,25 @@ module rodwell_logic_part #(
       .comp_clk,
       .comp_en,
       .range,
+      .sink,
+      .source,
       .trim_code,
       .trim_done
   );
 
   // part under trim, and a copy that is swept over every code
   if (R_STEP > 0.0) begin : own_step
-    rodwell_bias_model #(.R_BODY0(R_BODY), .R_STEP0(R_STEP), .K_COPY(K)) model (
-        .vdd, .temp, .code, .half, .range, .iout_a, .iout_b);
-    rodwell_bias_model #(.R_BODY0(R_BODY), .R_STEP0(R_STEP), .K_COPY(K)) probe (
-        .vdd, .temp, .code(probe_code), .half(probe_half), .range(probe_range), .iout_a(probe_a), .iout_b(probe_b));
+    rodwell_bias_model #(.R_BODY0(R_BODY), .R_STEP0(R_STEP), .K_COPY(K), .K_P(K_P)) model (
+        .vdd, .temp, .code, .half, .range, .sink, .source, .iout_a, .iout_b, .iout_c, .iout_d);
+    rodwell_bias_model #(.R_BODY0(R_BODY), .R_STEP0(R_STEP), .K_COPY(K), .K_P(K_P)) probe (
+        .vdd, .temp, .code(probe_code), .half(probe_half), .range(probe_range), .sink(probe_sink),
+        .source(probe_source), .iout_a(probe_a), .iout_b(probe_b), .iout_c(probe_c), .iout_d(probe_d));
   end else begin : model_step
-    rodwell_bias_model #(.R_BODY0(R_BODY)) model (
-        .vdd, .temp, .code, .half, .range, .iout_a, .iout_b);
-    rodwell_bias_model #(.R_BODY0(R_BODY)) probe (
-        .vdd, .temp, .code(probe_code), .half(probe_half), .range(probe_range), .iout_a(probe_a), .iout_b(probe_b));
+    rodwell_bias_model #(.R_BODY0(R_BODY), .K_P(K_P)) model (
+        .vdd, .temp, .code, .half, .range, .sink, .source, .iout_a, .iout_b, .iout_c, .iout_d);
+    rodwell_bias_model #(.R_BODY0(R_BODY), .K_P(K_P)) probe (
+        .vdd, .temp, .code(probe_code), .half(probe_half), .range(probe_range), .sink(probe_sink),
+        .source(probe_source), .iout_a(probe_a), .iout_b(probe_b), .iout_c(probe_c), .iout_d(probe_d));
   end
 
   task automatic fail(input string check, input string message);
@@ -150,13 +161,88 @@ module rodwell_logic_part #(
   endfunction
 
   // Icarus 13 gives $isunknown of a concatenation as 1 for known bits, so unknowns are found by reduction
-  function automatic bit unknown(input logic [14:0] value);
+  function automatic bit unknown(input logic [22:0] value);
     return (^value) === 1'bx;
   endfunction
 
   function automatic real magnitude_of(input real value);
     return value < 0.0 ? -value : value;
   endfunction
+
+  // output modes: the pins' own in normal mode, iout_a alone sinking in trim
+  typedef enum {OFF, SINKS, SOURCES} mode_t;
+  string mode_names[3] = '{"off", "sinking", "sourcing"};
+
+  function automatic mode_t wanted_mode(input int i);
+    if (trim_en) begin
+      if (i == 0) return SINKS;
+      return OFF;
+    end
+    if (!en[i]) return OFF;
+    if (src[i]) return SOURCES;
+    return SINKS;
+  endfunction
+
+  function automatic real output_current(input int i);
+    case (i)
+      0: return iout_a;
+      1: return iout_b;
+      2: return iout_c;
+      default: return iout_d;
+    endcase
+  endfunction
+
+  // the model's current for a mode, at the code and range that trim_en selects
+  function automatic real mode_current(input mode_t mode);
+    real unit;
+    if (mode == OFF) return 0.0;
+    if (trim_en) unit = current_trim[code];
+    else unit = range_pin ? current_high[fuse] : current_low[fuse];
+    return mode == SOURCES ? -K_P * unit : unit;
+  endfunction
+
+  function automatic string lines();
+    return $sformatf("sink %b, source %b with trim_en %b, en %b, src %b", sink, source, trim_en, en, src);
+  endfunction
+
+  // lines and currents against the pins, first fault or an empty string
+  function automatic string mode_fault();
+    mode_t mode;
+    real current, wanted;
+    string fault = "";
+    if ((^{sink, source, range}) === 1'bx) return {"unknown line: ", lines()};
+    if ((sink & source) != 4'b0000) return {"sink and source high together: ", lines()};
+    if (range !== (trim_en | range_pin))
+      return $sformatf("range %b with trim_en %b, range_pin %b", range, trim_en, range_pin);
+    for (int i = 0; i < 4; i++) begin
+      mode = wanted_mode(i);
+      if ({sink[i], source[i]} !== {mode == SINKS, mode == SOURCES}) begin
+        if (fault == "") fault = $sformatf("output %0d not %s: %s", i, mode_names[mode], lines());
+        continue;
+      end
+      if (trim_en && unknown(code)) continue;
+      current = output_current(i);
+      wanted = mode_current(mode);
+      if (current != current || magnitude_of(current - wanted) > 1e-9 * magnitude_of(wanted)) begin
+        if (fault == "") fault = $sformatf("output %0d %s reads %0.6f uA, the model gives %0.6f uA (%s)", i,
+                                           mode_names[mode], 1e6 * current, 1e6 * wanted, lines());
+        continue;
+      end
+      rodwell_logic_tb.note_mode(mode, trim_en ? 2 : range_pin);
+    end
+    return fault;
+  endfunction
+
+  task automatic check_mode(input string check);
+    string fault = mode_fault();
+    if (fault != "") fail(check, fault);
+  endtask
+
+  // the lines follow the pins at once, and trim_en overrides them at once
+  always @(posedge trim_en) #0.001 check_mode("override when trim_en rises");
+  always @(negedge trim_en) #0.001 check_mode("pins' mode when trim_en falls");
+  always @(en or src or range_pin) #0.001 check_mode(trim_en ? "override through a mode change"
+                                                             : "mode after a pin change");
 
   // search state as the tester sees it
   bit  searching = 0, holding = 0, aborted = 0, flipped = 0;
@@ -166,7 +252,7 @@ module rodwell_logic_part #(
   bit [7:0] reported = 0;
   string names[8] = '{"unknown output", "range against trim_en and range_pin", "half against trim_en",
                       "normal-mode code against trim", "trim_done without a result", "trim_code moved while done",
-                      "comp_en outside a search", ""};
+                      "comp_en outside a search", "sink and source high together"};
 
   task automatic start_search();
     searching = 1;
@@ -262,9 +348,9 @@ module rodwell_logic_part #(
   always @(clk) begin
     #1;
     if (rst_n === 1'b1) begin
-      if (unknown({code, half, comp_clk, comp_en, range, trim_code, trim_done}))
-        fail_once(0, $sformatf("code %b, half %b, comp_clk %b, comp_en %b, range %b, trim_code %b, trim_done %b",
-                               code, half, comp_clk, comp_en, range, trim_code, trim_done));
+      if (unknown({code, half, comp_clk, comp_en, range, trim_code, trim_done, sink, source}))
+        fail_once(0, $sformatf("code %b, half %b, comp_clk %b, comp_en %b, range %b, trim_code %b, trim_done %b, %s",
+                               code, half, comp_clk, comp_en, range, trim_code, trim_done, lines()));
       if (range !== (trim_en | range_pin))
         fail_once(1, $sformatf("range %b with trim_en %b, range_pin %b", range, trim_en, range_pin));
       if (half !== trim_en) fail_once(2, $sformatf("half %b with trim_en %b", half, trim_en));
@@ -276,12 +362,14 @@ module rodwell_logic_part #(
       if (comp_en === 1'b1 && !searching && $realtime - ended_at > 3 * PERIOD)
         fail_once(6, "comp_en high with no search running");
     end
+    if ((sink & source) != 4'b0000) fail_once(7, {"sink and source high together: ", lines()});
   end
 
   // normal mode after a trim, fused code through trim[4:0]
   always @(posedge measure) begin
     int  c;
-    real target, expected_current, half_step, tolerance, error;
+    real target, half_step, tolerance, error;
+    string fault;
     c = fuse;
     if (!holding || trim_done !== 1'b1 || trim_code !== held_code)
       fail("result held after the trim", $sformatf("trim_done %b, trim_code %0d", trim_done, trim_code));
@@ -290,11 +378,9 @@ module rodwell_logic_part #(
                                           code, half, range, fuse, range_pin));
     else begin
       target = range_pin ? 5.0e-6 : 1.0e-6;
-      expected_current = range_pin ? current_high[c] : current_low[c];
-      if (magnitude_of(iout_a - expected_current) > 1e-9 * expected_current)
-        fail("model output at the fused code", $sformatf("output %0.6f uA, the model gives %0.6f uA at code %0d",
-                                                          1e6 * iout_a, 1e6 * expected_current, c));
-      if (in_range && c == expected) begin
+      fault = mode_fault();
+      if (fault != "") fail("model outputs at the fused code", $sformatf("code %0d: %s", c, fault));
+      if (in_range && c == expected && wanted_mode(0) == SINKS) begin
         half_step = c < 31 ? (current_trim[c] - current_high[c] > current_high[c] - current_trim[c+1] ?
                               current_trim[c] - current_high[c] : current_high[c] - current_trim[c+1])
                            : current_trim[31] - current_high[31];
@@ -318,6 +404,7 @@ module rodwell_logic_tb;
   localparam int PARTS = COARSE + FINE + 4;
 
   logic   clk = 1'b0, rst_n, trim_en = 1'b0, range_pin = 1'b0, measure = 1'b0;
+  logic   [3:0] en = 4'b0001, src = 4'b0000;
   integer round = 0;
   integer failures = 0;
 
@@ -365,6 +452,13 @@ module rodwell_logic_tb;
     end
   endtask
 
+  // outputs checked against the model, by mode and by range (2 is trim)
+  int  modes_seen[3][3];
+
+  task automatic note_mode(input int mode, input int range_index);
+    modes_seen[mode][range_index]++;
+  endtask
+
   task automatic note_error(input real error, input real tolerance);
     real margin = tolerance - (error < 0.0 ? -error : error);
     if (margin < worst_margin) worst_margin = margin;
@@ -383,9 +477,17 @@ module rodwell_logic_tb;
   rodwell_logic_part #(.INDEX(PARTS - 2), .R_BODY(180.0e3), .R_STEP(4.44e3), .K(0.92)) low_copy (.*);
   rodwell_logic_part #(.INDEX(PARTS - 1), .R_BODY(190.0e3), .R_STEP(4.44e3), .K(1.08)) high_copy (.*);
 
+  // a spread of en and src patterns from one number
+  task automatic set_modes(input int seed);
+    {src, en} = 8'((seed * 157 + 91) % 256);
+  endtask
+
+  // iout_a sinks for the trimmed target, the other outputs in any mode
   task automatic check_normal_mode();
     repeat (3) @(negedge clk);
     range_pin = 1'b0;
+    en[0] = 1'b1;
+    src[0] = 1'b0;
     #5000 measure = 1'b1;
     #1000 measure = 1'b0;
     range_pin = 1'b1;
@@ -393,15 +495,31 @@ module rodwell_logic_tb;
     #1000 measure = 1'b0;
   endtask
 
-  // range_pin during the search: 0 low, 1 high, 2 toggled every cycle
+  // every combination of en and src in both ranges, on the held result
+  task automatic check_every_mode();
+    for (int high = 0; high < 2; high++)
+      for (int pattern = 0; pattern < 256; pattern++) begin
+        range_pin = high;
+        {src, en} = 8'(pattern);
+        #500 measure = 1'b1;
+        #500 measure = 1'b0;
+      end
+  endtask
+
+  // range_pin, en and src during the search: 0 range low, 1 range high, 2 all changed after each clock edge
   task automatic trim_round(input int number, input int range_mode);
     round = number;
     @(negedge clk);
     range_pin = range_mode == 1;
+    set_modes(number);
     trim_en = 1'b1;
-    repeat (20) begin
+    for (int cycle = 0; cycle < 20; cycle++) begin
+      if (range_mode == 2) @(posedge clk) #1000 set_modes(number + 2 * cycle + 1);
       @(negedge clk);
-      if (range_mode == 2) range_pin = ~range_pin;
+      if (range_mode == 2) begin
+        range_pin = ~range_pin;
+        set_modes(number + 2 * cycle);
+      end
     end
     #3000 trim_en = 1'b0;
     check_normal_mode();
@@ -425,6 +543,7 @@ module rodwell_logic_tb;
       for (int phase = 0; phase < 2; phase++) begin
         round = 5 + phase;
         @(negedge clk);
+        set_modes(cycles + 17 * phase);
         trim_en = 1'b1;
         repeat (20) @(negedge clk);
         trim_en = 1'b0;
@@ -440,6 +559,7 @@ module rodwell_logic_tb;
     for (int cycles = 3; cycles < 15; cycles += 2) begin
       round = 8 + cycles % 3;
       @(negedge clk);
+      set_modes(cycles);
       trim_en = 1'b1;
       repeat (cycles) @(negedge clk);
       #4000 rst_n = 1'b0;
@@ -462,6 +582,10 @@ module rodwell_logic_tb;
     trim_round(13, 2);
     trim_round(14, 0);
 
+    // every output mode on the held result, then a trim with the pins changing throughout
+    check_every_mode();
+    trim_round(15, 2);
+
     // what the parts covered
     if (in_range_low == 0) fail("coverage", "no part trimmed to code 0 within the range");
     if (in_range_high == 0) fail("coverage", "no part trimmed to code 31 within the range");
@@ -471,11 +595,19 @@ module rodwell_logic_tb;
       fail("coverage", "no part near a code boundary with offsets of both signs");
     if (changed == 0) fail("coverage", "no second trim moved a result");
     for (int c = 0; c < 32; c++) if (!codes_seen[c]) fail("coverage", $sformatf("no part trimmed to code %0d", c));
+    for (int range_index = 0; range_index < 2; range_index++) begin
+      if (modes_seen[0][range_index] == 0 || modes_seen[1][range_index] == 0 || modes_seen[2][range_index] == 0)
+        fail("coverage", $sformatf("an output mode never checked in the %0d uA range", range_index ? 5 : 1));
+    end
+    if (modes_seen[0][2] == 0 || modes_seen[1][2] == 0) fail("coverage", "no output checked in trim");
     $display("%0d parts, %0d trims checked: %0d to code 0, %0d to 31, %0d between, %0d beyond the range",
              PARTS, trims, in_range_low, in_range_high, middle, out_of_range);
     $display("closest pin to trim_ref %0.1f uV; near a boundary with positive offset %0d, negative %0d; %0d moved",
              1e6 * closest, near_positive, near_negative, changed);
     $display("smallest margin of the normal-mode output %0.3f%%", 100 * worst_margin);
+    $display("outputs checked against the model: off %0d, sinking %0d, sourcing %0d (1 uA range), %0d, %0d, %0d (5 uA), %0d off and %0d sinking in trim",
+             modes_seen[0][0], modes_seen[1][0], modes_seen[2][0], modes_seen[0][1], modes_seen[1][1],
+             modes_seen[2][1], modes_seen[0][2], modes_seen[1][2]);
     for (int kind = 0; kind < kinds; kind++) $display("FAIL %0d in all: %s", counts[kind], checks[kind]);
     $display("failures = %0d", failures);
     $display("end of logic bench");

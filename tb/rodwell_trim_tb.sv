@@ -3,7 +3,9 @@ module tb;
   logic rst_n;
   logic clk = 0, trim_en = 0, range_pin = 0, comp_out;
   logic [4:0] trim = 5'd7;
+  logic [3:0] en = 4'b1011, src = 4'b0110;
   logic [4:0] code, trim_code;
+  logic [3:0] sink, source;
   logic half, comp_clk, comp_en, range, trim_done;
   integer failures = 0, threshold = 0, pulses = 0, stable = 0;
   logic [4:0] last_code;
@@ -33,8 +35,8 @@ module tb;
   endtask
 
   task automatic no_x(input string what);
-    logic [14:0] seen;
-    seen = {code, half, comp_clk, comp_en, range, trim_code, trim_done};
+    logic [22:0] seen;
+    seen = {code, half, comp_clk, comp_en, range, trim_code, trim_done, sink, source};
     check({what, " unknown output"}, (^seen) !== 1'bx);
     $display("%s outputs %b", what, seen);
   endtask
@@ -47,6 +49,7 @@ module tb;
     #1 check("trim_done low at once", trim_done == 0);
     check("half follows trim_en", half == 1);
     check("range forced in trim", range == 1);
+    check("iout_a alone sinks in trim", sink == 4'b0001 && source == 4'b0000);
     cycles = 0;
     while (!trim_done && cycles < 40) begin
       @(negedge clk) cycles++;
@@ -61,6 +64,7 @@ module tb;
     repeat (3) @(negedge clk);
     trim_en = 0;
     #1 check("code back to trim", code == trim);
+    check("modes back to the pins", sink == (en & ~src) && source == (en & src));
     repeat (4) @(negedge clk);
     check("trim_done held after trim_en falls", trim_done == 1);
     check("trim_code held after trim_en falls", trim_code == value);
@@ -113,6 +117,17 @@ module tb;
     range_pin = 0; #1 check("range low", range == 0);
     range_pin = 1; #1 check("range high", range == 1);
     range_pin = 0;
+
+    // every output mode, inside one low half of the clock
+    @(negedge clk);
+    for (int pattern = 0; pattern < 256; pattern++) begin
+      {src, en} = pattern;
+      #1 check($sformatf("modes with en %b, src %b", en, src), sink == (en & ~src) && source == (en & src));
+      trim_en = 1;
+      #1 check("modes overridden in trim", sink == 4'b0001 && source == 4'b0000 && range == 1);
+      trim_en = 0;
+    end
+    repeat (25) @(negedge clk);
 
     // fused code path
     trim = 5'd22; #1 check("code follows trim", code == 22);

@@ -123,3 +123,28 @@ def test_register_left_out_of_reset(tmp_path):
     plant(folder, "      result       <= 5'd0;\n", "")
     done = run_script(folder, tmp_path / "run")
     assert figures(done)["reset_unknowns"] > 0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("assign sink   = trim_en ? 4'b0001 : en & ~src;", "assign sink   = trim_en ? 4'b0001 : en;",
+     "FAIL sink and source high together"),
+    ("assign sink   = trim_en ? 4'b0001 : en & ~src;", "assign sink   = trim_en ? 4'b0001 : en & src;",
+     "FAIL mode after a pin change"),
+    ("4'b0001 : en & ~src", "{en[3:1] & ~src[3:1], 1'b1} : en & ~src", "FAIL override when trim_en rises"),
+], ids=["sink_ignores_src", "sink_on_src", "override_leaves_outputs_on"])
+def test_wrong_output_mode(tmp_path, old, new, message):
+    folder = project_copy(tmp_path / "project")
+    plant(folder, old, new)
+    done = run_script(folder, tmp_path / "run")
+    assert figures(done)["failures"] > 0
+    assert message in done.stdout
+
+
+def test_source_left_out_of_the_override(tmp_path):
+    # unknown en and src then reach source during trim, which the reset test counts
+    folder = project_copy(tmp_path / "project")
+    plant(folder, "assign source = trim_en ? 4'b0000 : en & src;", "assign source = en & src;")
+    done = run_script(folder, tmp_path / "run")
+    found = figures(done)
+    assert found["reset_unknowns"] > 0
+    assert found["failures"] > 0

@@ -1,12 +1,28 @@
-* behavioural stand-in of rodwell_bias for the bench tests, 5 uA outputs falling below a set knee
+* behavioural stand-in of rodwell_bias for the bench tests, 5 uA outputs falling off beyond a set knee
 
-.subckt rodwell_bias vdd vss vbg iout_a iout_b range trim_ref code0 code1 code2 code3 code4 half comp_clk comp_en comp_out
+.subckt rodwell_bias vdd vss vbg iout_a iout_b iout_c iout_d range sink0 sink1 sink2 sink3 source0 source1 source2 source3 trim_ref code0 code1 code2 code3 code4 half comp_clk comp_en comp_out
 
 * flat in the 1 uA range, so a bench left in that range reads no error
-* slopes in 1/V below the knee
+* sinking falls below its knee, sourcing above it, in 1/V
+* pins read as logic at half supply
 brange range_on vss v = v(range) > 0.5*v(vdd) + 10m
-biout_a iout_a vss i = v(range_on) > 0.5 ? 5u*(1 - {slope_a}*max({knee_a} - v(iout_a), 0)) : 1u
-biout_b iout_b vss i = v(range_on) > 0.5 ? 5u*(1 - {slope_b}*max({knee_b} - v(iout_b), 0)) : 1u
+bsink_a sink_a vss v = v(sink0) > 0.5*v(vdd) + 10m
+bsource_a source_a vss v = v(source0) > 0.5*v(vdd) + 10m
+bsink_b sink_b vss v = v(sink1) > 0.5*v(vdd) + 10m
+bsource_b source_b vss v = v(source1) > 0.5*v(vdd) + 10m
+bsink_c sink_c vss v = v(sink2) > 0.5*v(vdd) + 10m
+bsource_c source_c vss v = v(source2) > 0.5*v(vdd) + 10m
+bsink_d sink_d vss v = v(sink3) > 0.5*v(vdd) + 10m
+bsource_d source_d vss v = v(source3) > 0.5*v(vdd) + 10m
+
+bsink_out_a iout_a vss i = v(sink_a)*(v(range_on) > 0.5 ? 5u*(1 - {slope_sink_a}*max({knee_sink_a} - v(iout_a), 0)) : 1u*(1))
+bsource_out_a vdd iout_a i = v(source_a)*(v(range_on) > 0.5 ? 5u*(1 - {slope_source_a}*max(v(iout_a) - {knee_source_a}, 0)) : 1u*(1))
+bsink_out_b iout_b vss i = v(sink_b)*(v(range_on) > 0.5 ? 5u*(1 - {slope_sink_b}*max({knee_sink_b} - v(iout_b), 0)) : 1u*(1))
+bsource_out_b vdd iout_b i = v(source_b)*(v(range_on) > 0.5 ? 5u*(1 - {slope_source_b}*max(v(iout_b) - {knee_source_b}, 0)) : 1u*(1))
+bsink_out_c iout_c vss i = v(sink_c)*(v(range_on) > 0.5 ? 5u*(1 - {slope_sink_c}*max({knee_sink_c} - v(iout_c), 0)) : 1u*(1))
+bsource_out_c vdd iout_c i = v(source_c)*(v(range_on) > 0.5 ? 5u*(1 - {slope_source_c}*max(v(iout_c) - {knee_source_c}, 0)) : 1u*(1))
+bsink_out_d iout_d vss i = v(sink_d)*(v(range_on) > 0.5 ? 5u*(1 - {slope_sink_d}*max({knee_sink_d} - v(iout_d), 0)) : 1u*(1))
+bsource_out_d vdd iout_d i = v(source_d)*(v(range_on) > 0.5 ? 5u*(1 - {slope_source_d}*max(v(iout_d) - {knee_source_d}, 0)) : 1u*(1))
 rcomp comp_out vss 1meg
 
 .ends rodwell_bias

@@ -25,6 +25,7 @@ rpgate pgate vss 1meg
 .ends rodwell_startup
 
 .subckt rodwell_mirror vss iref ngate da1 da2 da3 da4 da5 db1 db2 db3 db4 db5
++ dc1 dc2 dc3 dc4 dc5 dd1 dd2 dd3 dd4 dd5 df1 df2 df3 df4 df5
 rngate ngate vss 1meg
 rda1 da1 vss 1meg
 rda2 da2 vss 1meg
@@ -36,12 +37,36 @@ rdb2 db2 vss 1meg
 rdb3 db3 vss 1meg
 rdb4 db4 vss 1meg
 rdb5 db5 vss 1meg
+rdc1 dc1 vss 1meg
+rdc2 dc2 vss 1meg
+rdc3 dc3 vss 1meg
+rdc4 dc4 vss 1meg
+rdc5 dc5 vss 1meg
+rdd1 dd1 vss 1meg
+rdd2 dd2 vss 1meg
+rdd3 dd3 vss 1meg
+rdd4 dd4 vss 1meg
+rdd5 dd5 vss 1meg
+rdf1 df1 vss 1meg
+rdf2 df2 vss 1meg
+rdf3 df3 vss 1meg
+rdf4 df4 vss 1meg
+rdf5 df5 vss 1meg
 .ends rodwell_mirror
 
-.subckt rodwell_cascode vdd vss ibias range da1 da2 da3 da4 da5 db1 db2 db3 db4 db5 iout_a iout_b
+.subckt rodwell_cascode vdd vss ibias range sink0 sink1 sink2 sink3 da1 da2 da3 da4 da5 db1 db2 db3 db4 db5
++ dc1 dc2 dc3 dc4 dc5 dd1 dd2 dd3 dd4 dd5 df1 df2 df3 df4 df5 iout_a iout_b iout_c iout_d pref pbias
 biout_a iout_a vss i = 5u
 biout_b iout_b vss i = 5u
+biout_c iout_c vss i = 5u
+biout_d iout_d vss i = 5u
+rpref pref vss 1meg
+rpbias pbias vss 1meg
 .ends rodwell_cascode
+
+.subckt rodwell_source vdd vss pref pbias range source0 source1 source2 source3 iout_a iout_b iout_c iout_d
+rpref pref vss 1meg
+.ends rodwell_source
 
 .subckt rodwell_comparator vdd vss inp inn clk en out
 rout out vss 1meg
