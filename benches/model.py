@@ -619,7 +619,10 @@ def block_figures(runs, converter_points, currents):
     converter = {}
     for code, temp, supply in converter_points:
         name = f"converter_{code}_{temp_label(temp)}_{supply_label(supply)}"
-        converter[(code, temp, supply)] = (runs["converter"][f"{name}_iref"], runs["converter"][f"{name}_unit"])
+        iref, unit = runs["converter"][f"{name}_iref"], runs["converter"][f"{name}_unit"]
+        if not 1e-6 < iref < 20e-6 or unit <= 0:
+            raise BenchError(f"{name}: the converter gives {iref:.4e} A and the legs {unit:.4e} A")
+        converter[(code, temp, supply)] = (iref, unit)
 
     mirror = {}
     for code, temp in currents:

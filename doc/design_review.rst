@@ -5,7 +5,9 @@ Three reviews of the plan worked concrete cases through it step by step. The
 first found R1 to R9 before the design started, the second S1 to S4 while the
 first circuit was built, and the third R10 to R15 on the first circuit and the
 plan for the drawn core, the model and the faults. The fourth, L1 to L3, lists
-what the logic bench and the model bench found when they first ran. Each fault is listed with the fix and the bench row or
+what the logic bench and the model bench found when they first ran. The fifth,
+R16 to R22, worked cases through the plan for four outputs with sinking,
+sourcing and off modes. Each fault is listed with the fix and the bench row or
 run that now covers it. Figures marked "whole run" come from the
 ``signoff run`` named in the README. The others come from block simulations
 run while designing, outside CI, at the corner named.
@@ -265,3 +267,85 @@ first failures were worked back to the design.
      - D0 and D1 are fitted over codes 0, the trim code and 31 at three
        temperatures, weighted by each leg's drop.
      - row model_agreement, 0.58 to 0.74% at the five corners.
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The model bench fitted D to the whole circuit's unit currents at the
+       codes and temperatures it then compared, so model.error_pct was partly
+       a fit residual.
+     - The row could not see a model that only fits.
+     - D0, D1 and D2 (a term in ln(I_ref / 5 uA)) are fitted to rodwell_mirror
+       alone, fed the converter's currents at codes 0, 16 and 31 and -40, 27
+       and 125 C with its drains held. K_COPY and the supply slope come from
+       the converter feeding the mirror, K_P from rodwell_source alone. The
+       whole circuit is only compared, at the trim code and codes 0, 6, 24
+       and 31, at -40, 0, 27, 85 and 125 C, both ranges, sinking and
+       sourcing, at 1.8 V and the corner supply, and off.
+     - row model_agreement at every corner.
+   * - R17
+     - About 220 ohm of straps sits in series with R_ref in the drawn mirror,
+       and extraction is capacitance only, so metal's temperature coefficient
+       adds drift that no simulation shows.
+     - Minor, unseen drift.
+     - Wide, short straps on the R_ref path in the redrawn mirror, with the
+       estimate in the README's layout notes.
+     - layout notes; drift rows.
+   * - R18
+     - An output switched on or off by cutting its fingers takes its unit
+       devices out of weak inversion and puts about 120 fC on the mirror's
+       gate line, which moves every other output by 2% (1 uA range) to 15%
+       (5 uA range).
+     - Fails the mode-change rows.
+     - Every finger is steered between its pin and a dump: an NMOS cascode
+       pair to the pin or vdd, a PMOS switch pair to the pin or vss. Only
+       range cuts fingers 2 to 5, and the feeders are always on. The steering
+       still coupled 35 fC into the gate line (1.5% for 20 ns), so the line
+       is decoupled by 23 pF of moscaps in the converter (Design failures,
+       "Mode change").
+     - rows mode_change_settle and mode_change_excursion at every corner;
+       supply_current in every mode.
+   * - R19
+     - A pfet_01v8_lvt finger of 64 um2 has a copy sigma of 0.5%, and a W/L 2
+       unit at slow, -40 C needs 0.50 to 0.56 V of stack against 0.45 V.
+     - Source trimmed error and source compliance fail.
+     - PMOS units of W 60, L 5 (300 um2). W/L is 12 rather than 40 or more,
+       because a W/L 45 unit leaves its reference cascode out of saturation at
+       fast, 125 C (k_p 1.0058); the compliance at slow, -40 C still holds
+       with -0.058% at vdd - 0.45 V.
+     - rows source_copy (sigma over 30 samples), source_trimmed_error and
+       source_compliance.
+   * - R20
+     - A pfet_01v8_lvt at Vgs = 0 leaks 141 to 181 nA at fast, 125 C, so an off
+       lvt finger would source a large part of 1 uA.
+     - Fails off leakage and sink drift.
+     - Every off element on an output path is regular-Vt: the PMOS fingers are
+       switched by pfet_01v8 devices in series with their lvt cascodes, with
+       one small shared drain on the pin.
+     - row off_leakage at every corner; drift rows at fast.
+   * - R21
+     - Once a block is drawn, a circuit fault that patches only its schematic
+       reaches no row.
+     - The faults check fails.
+     - A fault in a drawn block patches its schematic and layout/core.py
+       together, with build = "make layout" (steering_one_phase). The PMOS
+       reference fault patches rodwell_source, which stays schematic.
+     - faults check in signoff/rodwell_bias.toml.
+   * - R22
+     - A fault that leaves the feeders on in sink-only mode only raises the
+       supply current, well inside its limit.
+     - A fault that cannot fail.
+     - The feeders are always on by design. The planted faults are a PMOS
+       reference of three units and a steering pair driven from one phase.
+     - faults pmos_reference_three_units (row source_function) and
+       steering_one_phase (row function_typical).

@@ -184,3 +184,74 @@ An empty routing report
   looks the same as a report never written. The flow script takes the count
   from the route stage's metrics and checks it against the violations that
   the report lists.
+
+PMOS pin switch too weak at slow, -40 C
+  A pfet_01v8 pin switch of W/L 2/0.5 needs 1.21 V of Vsg for 1 uA at slow,
+  -40 C. With the pin at 0.9 V it left the lvt cascode 0.05 V. The switches
+  are now W/L 8/0.25 (dump) and 8/0.35 (pin), which conduct 1 uA at 1.11 V.
+
+Leaky cut fingers in the sourcing range
+  With range low the cut PMOS fingers float their cascode drains up to vdd.
+  At fast, 125 C, switches at L = 0.15 then leaked 40 nA (pin side) and 230 nA
+  (dump side) per finger, and k_p read 1.17 in the 1 uA range. At L = 0.25
+  and more they leak about 0.04 nA.
+
+PMOS reference as plain diodes
+  Plain diode-connected reference units sit at a drain voltage far from the
+  fingers' (0.69 V against 0.14 V at slow), so k_p read 0.985, 0.975 and 0.997
+  at typical, slow and fast. Each reference unit now has the fingers' lvt
+  cascode in its drain, which brings k_p to 0.9990 to 1.0016.
+
+PMOS unit at W/L 45
+  At the plan's W 90, L 2 the unit has 0.18 V of Vsg at fast, 125 C, so the
+  reference's cascode leaves saturation and k_p reads 1.0058. A wider
+  cascode only moves the error to the other corners. The unit is W 60, L 5
+  (W/L 12, W*L 300 um2), with 0.27 V of Vsg there and k_p of 1.0016. Its
+  sourcing compliance at slow, -40 C is still -0.058% at vdd - 0.45 V.
+
+PMOS copy sigma against the load on pref
+  At W 40, L 5 (200 um2) the finger's copy sigma over 30 samples was 0.287%
+  against the 0.3% budget. W 80, L 5 gave 0.236% but slowed the range-down
+  settling to 17.2 us and start-up to 22.6 us at slow. W 60, L 5 gives 0.255%
+  and 13.3 us.
+
+Junction leakage of the PMOS pin switch
+  A single-finger W/L 8/0.25 pin switch sourced 0.49 nA at fast, 125 C, about
+  0.32 nA of it from its drain junction on the pin. Two fingers round one
+  small drain, at L = 0.35, bring the PMOS side to 0.044 nA.
+
+Mode change: other outputs kicked through the mirror gate line
+  Turning iout_a off in the 5 uA range moved iout_b and iout_d by 1.5% for
+  about 20 ns at typical (1.7% at slow, 1.4% at fast) with every output held
+  by an ideal 0.9 V load. The probe of the mirror gate line showed it moving
+  by -2 mV while the five steered unit drains of iout_a swung by about 50 mV,
+  and the sources of every other leg followed. Make-before-break or plain
+  steering gave the same figure, and slower gate drivers made it worse. Four
+  lvt moscaps of 5.7 pF now decouple the gate line in the converter, on its
+  iref port, which brings the 5 uA events to 0.21% (first attempt of
+  mode_change_excursion, ``signoff sim ... modechange --corner typical``).
+
+Mode change: displacement currents from the supply pin
+  With the gate line decoupled, the 1 uA range events still read 0.75 to
+  1.0% at typical, as spikes of under 1 ns on every other output, sinking and
+  sourcing alike. The mode lines' inverters draw about 80 uA for a fraction
+  of a nanosecond through the 1 ohm of the bench's supply, so vdd dips by
+  80 uV and the junctions on the pins pass about 10 nA. An ideal voltage
+  source on the pin counts that as 1% of 1 uA, while the next stage, a
+  receiving diode with its 1 pF of input and wire, never sees it. The bench
+  now loads the outputs that are left alone with such diodes on their own
+  rail and reads the current in the diode (second attempt), which gives
+  0.12% at typical and 0.22% at fast. A pmos diode on the ip's own vdd read
+  2.6%, because its source moved with the supply dip.
+
+Placement density again under the utilisation
+  With the mode decoder and sixteen more pins, global placement on the 60 x
+  60 um die reached 74.6% and warned GPL-0302 again. The die is now 65 x
+  65 um (core 5 to 60 um), which gives 60.8% with no warning and the same
+  slacks.
+
+Logic bench slowed by checks at every clock edge
+  Checking all four outputs against the model at every clock edge of 148
+  parts made the bench about ten times slower (44 s). The lines depend only
+  on the pins, so those checks now run just after each pin change, and the
+  clock-edge check keeps only "sink and source high together".

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// defaults from signoff sim signoff/rodwell_bias.toml model --corner typical (tt, 27 C, 1.8 V, trim code 12)
+// defaults from signoff sim signoff/rodwell_bias.toml model --corner typical --schematic (tt, 27 C, 1.8 V, trim code 12)
 module rodwell_bias_model #(
     parameter real VBG            = 1.2,           // bandgap input
     parameter real T0             = 27.0,
@@ -10,15 +10,15 @@ module rodwell_bias_model #(
     parameter real B_GENERIC      = 0.8443e-6,
     parameter real R_BODY0        = 185349.4,      // string at code 0, half step shorted, at T0 (res_high_po)
     parameter real R_STEP0        = 4433.954,      // one code step at T0 (res_high_po); the half step is R_STEP0 / 2
-    parameter real K_COPY         = 1.012614,      // iref over vbg / R_string
+    parameter real K_COPY         = 1.013265,      // iref over vbg / R_string
     parameter real R_REF_HIGH0    = 9550.943,      // R_ref's res_high_po part at T0
     parameter real R_REF_GENERIC0 = 30709.12,      // R_ref's res_generic_po part at T0
     parameter real R_UNIT0        = 229222.6,      // one unit leg's resistor at T0 (res_high_po)
-    parameter real D0             = 27.43114e-3,   // source difference at T0 and 5 uA of reference current
-    parameter real D1             = -37.76982e-6,  // its slope beyond PTAT, per K
-    parameter real D2             = 0.0,           // its growth with ln(I_ref / 5 uA), moderate inversion
-    parameter real S_LINE         = -0.4871498e-2, // relative output change per volt of vdd about 1.8 V
-    parameter real K_P            = 1.0            // PMOS finger current over the unit leg current
+    parameter real D0             = 27.62481e-3,   // source difference at T0 and 5 uA of reference current
+    parameter real D1             = -39.19371e-6,  // its slope beyond PTAT, per K
+    parameter real D2             = 1.197846e-3,   // its growth with ln(I_ref / 5 uA), moderate inversion
+    parameter real S_LINE         = -0.47444e-2,   // relative output change per volt of vdd about 1.8 V
+    parameter real K_P            = 0.9999869      // PMOS finger current over the unit leg current
 ) (
     input  real        vdd,
     input  real        temp,

@@ -1,28 +1,39 @@
 # rodwell-bias
 
-rodwell-bias is a trimmed sink-current reference IP on SKY130. Two cascoded
-outputs (iout_a, iout_b) each sink 1 uA or 5 uA, chosen by the range pin. A
-V-to-I converter turns the bandgap's 1.2 V into 5 uA through a 5-bit trimmed
-res_high_po string. A PMOS copy of that current feeds a ratioed,
-source-degenerated nfet_01v8_lvt mirror whose reference leg runs at 2.5 times
-the current density of its ten 1 uA unit legs, so the PTAT difference of the
-gate voltages cancels the unit resistors' temperature coefficient. The unit
-legs are cascoded, and the range pin switches fingers 2 to 5 of each output.
-At test, an on-chip clocked comparator and a SystemVerilog SAR find the trim
-code at 27 C and 1.8 V, and a tester fuses it into the trim pins.
+rodwell-bias is a trimmed current reference IP on SKY130 with four cascoded
+outputs, iout_a to iout_d. Each output is off, sinks to vss or sources from
+vdd, and carries 1 uA or 5 uA by the range pin. A V-to-I converter turns the
+bandgap's 1.2 V into 5 uA through a 5-bit trimmed res_high_po string. A PMOS
+copy of that current feeds a ratioed, source-degenerated nfet_01v8_lvt mirror
+whose reference leg runs at 2.5 times the current density of its 25 unit legs
+of 1 uA, so the PTAT difference of the gate voltages cancels the unit
+resistors' temperature coefficient. Twenty unit legs are the sink fingers,
+five an output. The other five are feeders: four draw 4 uA from a PMOS
+reference of four units, whose 20 fingers are the sourcing range, and one
+biases the PMOS cascodes. Every finger is steered between its pin and a dump
+(vdd for a sink finger, vss for a source finger), so no unit device leaves
+weak inversion when an output turns on, turns off or reverses; only range
+cuts fingers 2 to 5. At test, an on-chip clocked comparator and a
+SystemVerilog SAR find the trim code at 27 C and 1.8 V on iout_a, and a
+tester fuses it into the trim pins.
 
 ```
  vbg -> OTA -> pass pfet -> trim string (code0..4, half) -> vss      5 uA = vbg / R_string
          ^        |   \___________________ top ___|
-         |        |
          fb       +-- iref 5 uA --> reference leg (2 devices, R_ref) --+ ngate
-                  +-- ibias 1 uA -> cascode bias                       |
+                  +-- ibias 1 uA -> nmos cascode bias                  |
                   +-- isense 1 uA -> start-up (pulls pgate down)       v
-                                  unit legs, 10 x 1 uA, R_unit 229 kohm each
-                                  cascodes, fingers 2-5 switched by range
-                                        |                 |
-                                     iout_a            iout_b
- iout_a, trim_ref -> comparator -> rodwell_trim (SAR) -> code0..4, half, range
+                        unit legs, 25 x 1 uA, R_unit 229 kohm each
+                          |                               |
+          20 sink fingers, nmos cascode pairs       5 feeders, cascoded
+          pin or vdd by sink0..3, range             4 uA into pref, 1 uA into pbias
+                          |                               |
+                          |              pmos reference (4 units) and cascode bias
+                          |              20 source fingers, pin or vss by source0..3, range
+                          |                               |
+                        iout_a, iout_b, iout_c, iout_d (each off, sink or source)
+ iout_a, trim_ref -> comparator -> rodwell_trim (SAR, mode decoder) -> code0..4, half, range,
+                                                                        sink0..3, source0..3
 ```
 
 ## Pins
@@ -31,14 +42,31 @@ code at 27 C and 1.8 V, and a tester fuses it into the trim pins.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vbg | analog in | 1.2 V from the bandgap |
-| iout_a, iout_b | analog out | sink 1 uA (range low) or 5 uA (range high), 0.45 V to vdd |
-| range | digital in | 0 for 1 uA, 1 for 5 uA, both outputs; forced to 5 uA while trim_en is high |
+| iout_a to iout_d | analog | sink to vss or source from vdd, 1 uA (range low) or 5 uA (range high); high impedance when off |
+| en[3:0] | digital in | output on (bit 0 is iout_a) |
+| src[3:0] | digital in | 1 sources from vdd, 0 sinks to vss |
+| range | digital in | 0 for 1 uA, 1 for 5 uA, every output |
 | rst_n | digital in | power-on reset, clears the SAR and its result |
 | trim[4:0] | digital in | fused code, used while trim_en is low |
 | trim_en | digital in | trim mode, started by its rising edge on trim_clk |
 | trim_clk | digital in | tester clock, 50 kHz |
 | trim_ref | analog in | 0.8 V comparison level |
 | trim_code[4:0], trim_done | digital out | SAR result, held after trim_en falls |
+
+rodwell_trim decodes the mode pins into one sink line and one source line
+an output and the range line, which the analog blocks take through inverter
+pairs at vdd.
+
+| trim_en | en[n] | src[n] | Output n | sink[n] | source[n] |
+|---|---|---|---|---|---|
+| 0 | 0 | x | off, high impedance | 0 | 0 |
+| 0 | 1 | 0 | sinks 1 or 5 uA by range | 1 | 0 |
+| 0 | 1 | 1 | sources 1 or 5 uA by range | 0 | 1 |
+| 1 | x | x | iout_a sinks 5 uA, iout_b to iout_d off | 1 for iout_a | 0 |
+
+While trim_en is high the range line is forced high as well, whatever the
+range pin says. An output that is off dumps both of its first fingers (and
+all five in the 5 uA range), so it draws 2 uA (10 uA) from vdd.
 
 For a trim, iout_a is tied through 200 kohm (0.1%) to a 1.8 V tester rail and
 trim_en is raised. trim_en must stay high until trim_done is asserted, about
