@@ -278,6 +278,18 @@ def schematic_values(folder):
     return read_values(out)
 
 
+def supply_modes(log):
+    # the supply bench echoes one line a range and mode, "range R, modes ABCD: I uA"
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing")
+    found = re.findall(rf"^range (\d), modes (\d{{4}}): ({NUMBER}) uA\s*$", log.read_text(), re.M)
+    by_mode = {(int(range_), mode): float(current) for range_, mode, current in found}
+    expected = {(range_, mode) for range_ in (0, 1) for mode in ("1111", "2222", "0000", "1201")}
+    if len(found) != len(expected) or set(by_mode) != expected:
+        raise DatasheetError(f"{log} gives modes {sorted(by_mode)}, not one of each range and mode")
+    return by_mode
+
+
 def table(header, lines):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
     rule = " ".join("=" * width for width in widths)
@@ -418,12 +430,7 @@ def main():
     if misses:
         text += [f"Rows missed in these runs: {', '.join(misses)}.", ""]
 
-    supply_log = run / "spec" / "supply" / "typical" / "run.log"
-    if not supply_log.is_file():
-        raise DatasheetError(f"{supply_log} is missing")
-    modes = re.findall(rf"^range (\d), modes (\d+): ({NUMBER}) uA\s*$", supply_log.read_text(), re.M)
-    if len(modes) != 8:
-        raise DatasheetError(f"{supply_log} gives {len(modes)} modes, not 8")
+    by_mode = supply_modes(run / "spec" / "supply" / "typical" / "run.log")
     names = {"1111": "every output sinking", "2222": "every output sourcing", "0000": "every output off",
              "1201": "a sinking, b sourcing, c off, d sinking"}
     text += ["Supply current", "--------------", ""]
@@ -433,7 +440,6 @@ def main():
         "every combination. The specification's row holds the 1 uA range; the 5 uA range is reported.",
         "",
     ]
-    by_mode = {(int(range_), mode): float(current) for range_, mode, current in modes}
     text += table(["Mode", "1 uA range (uA)", "5 uA range (uA)"],
                   [[label, f"{by_mode[(0, mode)]:.4g}", f"{by_mode[(1, mode)]:.4g}"] for mode, label in names.items()]
                   ).split("\n")

@@ -68,3 +68,19 @@ def test_trim_codes_need_one_code_a_run(tmp_path):
     (folder / "run.log").write_text("code = 13\ncode = 14\n")
     with pytest.raises(datasheet.DatasheetError, match="single code"):
         datasheet.trim_codes(tmp_path, "typical")
+
+
+def test_supply_modes_read_by_range_and_mode():
+    found = datasheet.supply_modes(CASES / "datasheet_supply.log")
+    assert found[(0, "0000")] == pytest.approx(27.186) and found[(1, "2222")] == pytest.approx(43.4)
+    assert found[(0, "1201")] == pytest.approx(24.9) and len(found) == 8
+
+
+@pytest.mark.parametrize("edit", [("range 1, modes 1201: 49.9 uA\n", ""), ("49.9 uA", "49..9 uA"),
+                                  ("range 1, modes 1201", "range 0, modes 1201")],
+                         ids=["mode_missing", "garbled", "range_twice"])
+def test_supply_modes_refused(tmp_path, edit):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "datasheet_supply.log").read_text().replace(*edit))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.supply_modes(log)
