@@ -35,7 +35,8 @@ foreach mode 0 1
     let ib_27 = -sign*i(vload_b)
     let ic_27 = -sign*i(vload_c)
     let id_27 = -sign*i(vload_d)
-    dc temp -40 125 5
+    * 16 points with both ends; a top that falls between two of them reads low by its curvature times (5.5 K)^2 at most
+    dc temp -40 125 11
     let ia_sweep = -sign*i(vtester)
     let ib_sweep = -sign*i(vload_b)
     let ic_sweep = -sign*i(vload_c)
