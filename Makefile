@@ -24,7 +24,7 @@ build/rodwell_trim_tb.vvp: tb/rodwell_trim_tb.sv rtl/rodwell_trim.sv
 # drawn core: gds of the mirror and cascode blocks
 layout: $(DRAWN:%=build/layout/%.gds)
 
-$(DRAWN:%=build/layout/%.gds) &: layout/core.py
+$(DRAWN:%=build/layout/%.gds) &: layout/core.py ip/rodwell_cascode.spice
 	$(PYTHON_EXE) layout/core.py
 
 # extracted netlists of the drawn blocks, capacitance only

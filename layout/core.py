@@ -12,6 +12,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 # sky130 gds layers
 NWELL, TAP, LICON, LI, MCON = (64, 20), (65, 44), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+VIA3, MET4 = (70, 44), (71, 20)
 NSDM, PSDM, MET1_RES = (93, 44), (94, 20), (68, 13)
 MET1_LABEL, MET2_LABEL = (68, 5), (69, 5)
 
@@ -76,6 +77,14 @@ def via2(cell, x, y):
     box(cell, MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def via3(cell, x, y):
+    """via2 and via3 stacked, met2 to met4"""
+    via2(cell, x, y)
+    box(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    box(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
 def contact_row(cell, layer, x1, y1, x2, y2, margin, pitch):
     """0.17 um contacts on a horizontal or vertical line, evenly spread, none within margin of its ends"""
     length = abs(x2 - x1) + abs(y2 - y1)
@@ -110,10 +119,17 @@ def guard_ring(cell, x1, y1, x2, y2):
 # routing channel: one met2 track a net, met1 drops with a via
 
 class Channel:
-    def __init__(self, cell, nets, y_first, pitch=0.6, width=0.3):
+    def __init__(self, cell, nets, y_first, pitch=0.6, width=0.3, wide=None):
         self.cell = cell
-        self.width = width
-        self.y = {net: y_first + pitch * index for index, net in enumerate(nets)}
+        self.widths = {net: (wide or {}).get(net, width) for net in nets}
+        self.y = {}
+        sign, gap = (1 if pitch > 0 else -1), abs(pitch) - width
+        edge = None
+        for net in nets:
+            half = self.widths[net] / 2
+            self.y[net] = y_first if edge is None else edge + sign * (gap + half)
+            edge = self.y[net] + sign * half
+        self.last = self.y[nets[-1]]
         self.span = {}
 
     def drop(self, net, x, y_from, width=0.3):
@@ -127,7 +143,7 @@ class Channel:
         """met1 from each device pin, a DBox on met1 overlapped by 0.1 um, to the net's track"""
         for pin in pins:
             inside = pin.top - 0.1 if self.y[net] > pin.top else pin.bottom + 0.1
-            self.drop(net, pin.center().x, inside, pin.width())
+            self.drop(net, pin.center().x, inside, min(pin.width(), 0.5))
 
     def via(self, net, x):
         self.extend(net, x)
@@ -139,8 +155,8 @@ class Channel:
 
     def draw(self):
         for net, (low, high) in self.span.items():
-            y = self.y[net]
-            box(self.cell, MET2, low - 0.16, y - self.width / 2, high + 0.16, y + self.width / 2)
+            y, half = self.y[net], self.widths[net] / 2
+            box(self.cell, MET2, low - 0.16, y - half, high + 0.16, y + half)
 
 
 # rodwell_mirror
@@ -167,12 +183,14 @@ def mirror_nets(device):
 def mirror(layout, cells):
     top = layout.create_cell("rodwell_mirror")
     finger, high_po, generic_po = cells["mirror_nfet"], cells["core_high_po"], cells["mirror_generic_po"]
-    legs = [f"{side}{index}" for index in range(1, 6) for side in "ab"]
+    legs = [f"{side}{index}" for index in range(1, 6) for side in "abcdf"]
 
-    # device rows, reference pair at the centre, a and b legs mirrored about it, the second row a/b swapped
-    half = legs + ["r1", "r2"]
+    # device rows, reference pair at the centre, the legs mirrored about it, the second row with a/b and c/d swapped.
+    # the legs of one output sit together, so that a steered drain runs beside no other output's drop.
+    half = sorted(legs) + ["r1", "r2"]
     row1 = ["dummy"] + half + half[::-1] + ["dummy"]
-    swapped = [f"{'b' if name[0] == 'a' else 'a'}{name[1]}" for name in legs] + ["r2", "r1"]
+    partner = {"a": "b", "b": "a", "c": "d", "d": "c", "f": "f"}
+    swapped = [partner[name[0]] + name[1] for name in sorted(legs)] + ["r2", "r1"]
     row2 = ["dummy"] + swapped + swapped[::-1] + ["dummy"]
 
     # high_po strips: every leg three strips a side and r_ref two, mirrored so each centroid sits at the centre
@@ -186,26 +204,35 @@ def mirror(layout, cells):
     x_devices = x_strips + max(0.0, (resistor_width - row_width) / 2)
     x_generic = x_strips + (len(strips) - 1) * HIGH_PO_PITCH + 3.0
     x_columns = max(x_devices + row_width, x_generic + 9 * GENERIC_PO_PITCH) + 2.0
-    x_ring_left, x_ring_right = 1.0, x_columns + 13.0
+    capacitor = cells["mirror_mim"]
+    cap_box = capacitor.dbbox()
+    x_caps = x_columns + len(legs) + 4.0 - cap_box.left
+    x_ring_left, x_ring_right = 1.0, x_caps + cap_box.right + 2.0
 
     bottom_nets = ["vss", "rref"] + [f"{node}{leg}" for leg in legs for node in ("m1_", "m3_", "m5_")]
     bottom_nets += [f"g{index}" for index in (2, 4, 6)]
     top_nets = ["vss", "sref"] + [f"s{leg}" for leg in legs] + [f"{node}{leg}" for leg in legs for node in ("m2_", "m4_")]
     top_nets += [f"g{index}" for index in (1, 3, 5, 7)]
-    device_nets = [f"s{leg}" for leg in legs] + ["sref", "ngate", "vss"] + [f"d{leg}" for leg in legs]
+    # drain tracks grouped by output with a vss shield between groups, so that a switched finger's drain
+    # couples onto no other output's drain
+    device_nets = [f"s{leg}" for leg in legs] + ["sref", "ngate", "vss"]
+    shields = []
+    for side in "abcdf":
+        if side != "a":
+            shields.append(f"shield_{side}")
+            device_nets.append(shields[-1])
+        device_nets += [f"d{side}{index}" for index in range(1, 6)]
 
+    # the r_ref path carries 5 uA in series with 40 kohm, so its tracks are wide
+    wide = {"sref": 1.5, "rref": 1.5}
     y_ring = 0.0
-    y_bottom_channel = y_ring + 1.2
-    y_strips = y_bottom_channel + 0.6 * (len(bottom_nets) - 1) + 43.2
-    y_top_channel = y_strips + 43.0
-    y_row1 = y_top_channel + 0.6 * (len(top_nets) - 1) + 6.2
-    y_device_channel = y_row1 + 6.9
-    y_row2 = y_device_channel + 0.6 * (len(device_nets) - 1) + 6.9
+    bottom = Channel(top, bottom_nets[::-1], y_ring + 1.2, wide=wide)
+    y_strips = bottom.last + 43.2
+    upper = Channel(top, top_nets, y_strips + 43.0, wide=wide)
+    y_row1 = upper.last + 6.2
+    middle = Channel(top, device_nets, y_row1 + 6.9, wide=wide)
+    y_row2 = middle.last + 6.9
     y_ring_top = y_row2 + 6.3
-
-    bottom = Channel(top, bottom_nets[::-1], y_bottom_channel)
-    upper = Channel(top, top_nets, y_top_channel)
-    middle = Channel(top, device_nets, y_device_channel)
 
     # mirror devices: source left, drain right, gate contact on the side away from the channel
     for row, y, flip in ((row1, y_row1, False), (row2, y_row2, True)):
@@ -228,7 +255,7 @@ def mirror(layout, cells):
         tap_bar(top, x_ring_left, y + sign * 5.9, x_ring_right, y + sign * 5.9, metal=False, inset=1.0)
 
     # gate line: both gate rails and the ngate track on one met3 column at the centre
-    x_gate = x_devices + 12.5 * FINGER_PITCH + FINGER_PITCH / 4
+    x_gate = x_devices + (len(row1) - 1) / 2 * FINGER_PITCH + FINGER_PITCH / 4
     y_rail1, y_rail2 = y_row1 - 5.2, y_row2 + 5.2
     for y in (y_rail1, y_rail2):
         via1(top, x_gate, y)
@@ -272,19 +299,50 @@ def mirror(layout, cells):
         upper.drop(upper_net, x, y_strips + GENERIC_PO_HEAD)
         bottom.drop(lower_net, x, y_strips - GENERIC_PO_HEAD)
 
-    # sources and sref down to the resistor tops on met3 columns
+    # sources and sref down to the resistor tops on met3 columns, sref's wide with a row of vias at each end
     for column, net in enumerate([f"s{leg}" for leg in legs] + ["sref"]):
         x = x_columns + column * 1.0
+        half = 0.2
+        if net == "sref":
+            x, half = x + 0.5, 0.6
         for channel in (middle, upper):
-            channel.extend(net, x)
-            via2(top, x, channel.y[net])
-        box(top, MET3, x - 0.2, upper.y[net], x + 0.2, middle.y[net])
+            channel.extend(net, x + half - 0.2)
+            for offset in ((-0.45, 0.0, 0.45) if net == "sref" else (0.0,)):
+                via2(top, x, channel.y[net] + offset)
+        reach = 0.7 if net == "sref" else 0.0
+        box(top, MET3, x - half, upper.y[net] - reach, x + half, middle.y[net] + reach)
+
+    # gate-line capacitor: top plates joined above the array and taken up to ngate, bottom plates below and to vss
+    top.insert(db.DCellInstArray(capacitor.cell_index(), db.DTrans(db.DVector(x_caps, y_strips))))
+    layer = top.layout().layer(*MET4)
+    plates = db.Region(capacitor.begin_shapes_rec(layer)).merged()
+    plates = sorted((piece.bbox().to_dtype(top.layout().dbu) for piece in plates.each()), key=lambda piece: piece.left)
+    y_plate_top, y_plate_bottom = y_strips + cap_box.top, y_strips + cap_box.bottom
+    for piece in plates:
+        left, right = x_caps + piece.left, x_caps + piece.right
+        if piece.width() > 1.0:
+            box(top, MET4, left, y_plate_top - 0.1, right, y_plate_top + 1.4)
+        else:
+            box(top, MET4, left, y_plate_bottom + 0.1, right, y_plate_bottom - 1.4)
+    x_first, x_last = x_caps + plates[0].left, x_caps + plates[-1].right
+    box(top, MET4, x_first, y_plate_top + 0.6, x_last, y_plate_top + 1.4)
+    box(top, MET4, x_first, y_plate_bottom - 0.6, x_last, y_plate_bottom - 1.4)
+    x_riser = x_first + 1.0
+    box(top, MET4, x_riser - 0.5, y_plate_top + 1.0, x_riser + 0.5, middle.y["ngate"])
+    via3(top, x_riser, middle.y["ngate"])
+    middle.extend("ngate", x_riser)
+    box(top, MET4, x_riser - 0.5, y_plate_bottom - 1.0, x_riser + 0.5, bottom.y["vss"])
+    via3(top, x_riser, bottom.y["vss"])
+    bottom.extend("vss", x_riser)
 
     # guard ring, with every vss track tied to both sides
     guard_ring(top, x_ring_left, y_ring, x_ring_right, y_ring_top)
     for channel in (bottom, upper, middle):
         for x in (x_ring_left, x_ring_right):
             channel.via("vss", x)
+    for net in shields:
+        for x in (x_ring_left, x_ring_right):
+            middle.via(net, x)
 
     # iref joins ngate through a metal link, so that the two ports stay apart in the netlist
     y_link = middle.y["ngate"]
@@ -308,119 +366,307 @@ def mirror(layout, cells):
 
 # rodwell_cascode
 
-DEVICE_PITCH = 2.0
 STRIP_PITCH = 2.2
 
 
 class Device:
     """a placed mosfet with its gate contact at the bottom, the gate pad on y = 0, and its met1 pins"""
 
-    def __init__(self, top, cell, x):
+    def __init__(self, top, cell, x, mirror=False):
         layout = top.layout()
         region = db.Region(cell.begin_shapes_rec(layout.layer(*MET1))).merged()
         pins = sorted((piece.bbox().to_dtype(layout.dbu) for piece in region.each()), key=lambda pin: pin.bottom)
         gate, *stripes = pins
         left, right = sorted(stripes, key=lambda pin: pin.left)
-        offset = db.DVector(x, -gate.bottom)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset)))
-        self.gate, self.source, self.drain = (pin.moved(offset) for pin in (gate, left, right))
+        outline = cell.dbbox()
+        flip = db.DTrans(db.DTrans.M90) if mirror else db.DTrans()
+        outline = flip * outline
+        transform = db.DTrans(db.DVector(x - outline.left, -gate.bottom)) * flip
+        top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        self.gate, self.source, self.drain = (transform * pin for pin in (gate, left, right))
+        self.left, self.right = x, x + outline.width()
+        self.top = (transform * outline).top
+
+
+def via_stack(cell, x, y, top_layer):
+    """met1 up to met3 or met4 at one point"""
+    via1(cell, x, y)
+    via2(cell, x, y)
+    box(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    if top_layer == MET4:
+        box(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box(cell, MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def cascode_devices():
+    """the mosfets of the schematic, by name: (nfet or pfet, drain, gate, source, w, l)"""
+    devices = {}
+    text = (ROOT / "ip" / "rodwell_cascode.spice").read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("xm"):
+            continue
+        params = dict(word.split("=") for word in words[6:] if "=" in word)
+        kind = "pfet" if "pfet" in words[5] else "nfet"
+        devices[words[0]] = (kind, words[1], words[2], words[3], float(params["w"]), float(params["l"]))
+    return devices
+
+
+def device_cell(kind, w, l):
+    return f"cascode_{kind}_w{w:g}_l{l:g}".replace(".", "p")
 
 
 def cascode(layout, cells):
     top = layout.create_cell("rodwell_cascode")
+    devices = cascode_devices()
+    outputs = "abcd"
 
-    # matched row a1 b1 ... a5 b5 between two dummies
-    row = [Device(top, cells["cascode_nfet_w4_l0p4"], DEVICE_PITCH * index) for index in range(12)]
-    dummies, cascodes = [row[0], row[11]], row[1:11]
-    out_a, out_b = cascodes[0::2], cascodes[1::2]
+    # matched row: dummy, the steering pairs interleaved by output, the feeders, dummy
+    # the pin side is mirrored so that each pair's two sources meet in the middle
+    row = [("dummy", False)]
+    for finger in range(1, 6):
+        for output in outputs:
+            row += [(f"xmp{output}{finger}", True), (f"xmq{output}{finger}", False)]
+    row += [(f"xmcf{index}", False) for index in range(1, 6)] + [("dummy", False), ("xmb", False)]
+    def group_of(name):
+        return "range" if name.startswith("xmrg") else name[3]
 
-    # bias diode, switch and range inverters beside the row
-    diode = Device(top, cells["cascode_nfet_w1_l0p4"], 25)
-    switch_n = Device(top, cells["cascode_nfet_w1_l0p15"], 29)
-    switch_off = Device(top, cells["cascode_nfet_w0p42_l1"], 31)
-    inverter1_n = Device(top, cells["cascode_nfet_w0p42_l0p15"], 33)
-    inverter2_n = Device(top, cells["cascode_nfet_w0p42_l0p15"], 35)
-    inverter1_p = Device(top, cells["cascode_pfet_w0p84_l0p15"], 39)
-    inverter2_p = Device(top, cells["cascode_pfet_w0p84_l0p15"], 41)
-    switch_p = Device(top, cells["cascode_pfet_w1_l0p15"], 43)
+    # logic beside the row, one group an output, each with its nfets, then its pfets in their own nwell
+    logic = [name for name in devices if name not in dict(row)]
+    groups_x = ["range"] + list(outputs)
 
-    # nwell of the pfets, tied to vdd by an ntap bar
-    box(top, NWELL, 37.6, -0.6, 46.4, 3.0)
-    tap_bar(top, 45.0, 0.4, 45.0, 2.0, implant=NSDM)
-    well_tap = db.DBox(44.8, 0.4, 45.2, 2.0)
+    placed = {}
+    dummies = []
+    x = 0.0
+    for name, mirror in row:
+        cell = cells[device_cell("nfet", 4, 0.4)] if name == "dummy" else cells[device_cell(*devices[name][0:1],
+                                                                                            *devices[name][4:])]
+        device = Device(top, cell, x, mirror)
+        if name == "dummy":
+            dummies.append(device)
+        else:
+            placed[name] = device
+        x = device.right + 0.6
+    x_diode_riser = x + 0.4
+    x_gate_risers = x_diode_riser + 0.6
+    x = x_gate_risers + 0.6 * 16 + 1.0
+    wells, group_end = [], {}
+    for group in groups_x:
+        members = [name for name in logic if group_of(name) == group]
+        for kind in ("nfet", "pfet"):
+            if kind == "pfet":
+                x_well = x + 0.4
+                x = x_well + 1.0
+            for name in members:
+                if devices[name][0] == kind:
+                    placed[name] = device = Device(top, cells[device_cell(kind, *devices[name][4:])], x)
+                    x = device.right + 0.6
+        x_tap = x + 0.4
+        wells.append((x_well, x_tap))
+        x = x_tap + 1.6
+        group_end[group] = x
+        x += 8.0
+    y_row_top = max(device.top for device in placed.values())
 
-    # tracks above the row, lowest first, and below it, nearest first
-    upper = Channel(top, ["iout_a", "iout_b", "vss", "ibias", "vsw", "rangeb", "rangeon", "vdd", "xb"], 5.2)
-    lower = Channel(top, ["vss", "ibias", "vsw", "rangeb", "rangeon", "range"], -0.8, pitch=-0.6)
-    port_y = upper.y["xb"] + 0.9
+    # nwells of the pfets, each tied to vdd by an ntap bar, with an ntap bar under its pfets
+    well_taps = []
+    for x_well, x_tap in wells:
+        box(top, NWELL, x_well, -1.3, x_tap + 0.8, y_row_top + 0.4)
+        tap_bar(top, x_tap, -0.6, x_tap, y_row_top - 0.6, implant=NSDM)
+        tap_bar(top, x_well + 0.8, -0.6, x_tap - 0.2, -0.6, implant=NSDM, metal=False)
+        well_taps.append(db.DBox(x_tap - 0.2, 0.2, x_tap + 0.2, y_row_top - 0.6))
 
-    # resistor array under the row, strips across the block: dummy, eight segments, dummy
-    strip_x = 23.0
-    drop_x = strip_x + 41.0
-    strip_y = [-5.0 - STRIP_PITCH * index for index in range(10)]
-    strip = cells["core_high_po"]
-    for y in strip_y:
-        top.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(strip_x, y))))
-    left_ring, right_ring = strip_x - 43.55, drop_x + 2.05
-    bottom_ring, top_ring = strip_y[-1] - 1.65, port_y + 0.75
-    guard_ring(top, left_ring, bottom_ring, right_ring, top_ring)
+    # tracks above the row and below it: the quiet nets first, then the gate lines, then the logic, with a vss
+    # shield between groups. a gate line floats for a moment while its finger is steered, and an edge coupled
+    # onto it then kicks the unit drain, which the mirror passes on to every other output.
+    upper_used, lower_used = set(), set()
+    cascodes = {name for name, _ in row if name != "dummy"} - {"xmb"}
+    for name, (kind, drain, gate, source, w, l) in devices.items():
+        upper_used.update([drain] if name in cascodes else [drain, source])
+        lower_used.add(gate)
+    rails = [f"vcas_{output}" for output in outputs]
+    gate_lines = {output: [f"g{output}_pin1", f"g{output}_dump1", f"g{output}_pin", f"g{output}_dump"]
+                  for output in outputs}
+    logic = {output: [f"{line}_{output}" for line in ("sinkb", "sinkon", "pinoff", "dumpoff")] + [f"vr{output}"]
+             for output in outputs}
+    quiet = ["vss"] + [f"iout_{output}" for output in outputs] + ["vdd", "pref", "pbias", "ibias", "xb"] + rails
+    groups = [quiet] + [[line] for output in outputs for line in gate_lines[output]] + [sum(logic.values(), [])]
+    groups[-1] += ["rangeb", "rangeon", "range"] + [f"sink{index}" for index in range(4)]
+    shields = []
 
-    # outputs: each drain rises the same length to its own track, each source to its port
-    for side, devices in (("a", out_a), ("b", out_b)):
-        for index, device in enumerate(devices):
-            upper.connect(f"iout_{side}", device.drain)
-            source = device.source
-            box(top, MET1, source.left, source.top - 0.1, source.right, port_y + 0.16)
-            label(top, MET1_LABEL, source.center().x, port_y, f"d{side}{index + 1}")
+    def order(used, extra=()):
+        nets = []
+        for index, group in enumerate(groups):
+            members = [net for net in group if net in used or net in extra]
+            if index and members:
+                shields.append(f"shield{len(shields)}")
+                nets.append(shields[-1])
+            nets += members
+        leftover = sorted(used - set(nets))
+        assert not leftover, leftover
+        return nets
 
-    # vss: dummies and nfet sources, tracks run out to the ring
+    # the gate lines rise in one column between the row and the logic, so below the row they span the row
+    # alone and above it they run out to their drivers over the logic tracks, which are nearer the row
+    groups = [quiet, groups[-1]] + groups[1:-1]
+    upper_nets = order(upper_used, rails + ["ibias", "xb"])
+    groups = [["vss", "ibias"]] + groups[2:] + [groups[1]]
+    lower_nets = order(lower_used, ["vss"])
+    upper = Channel(top, upper_nets, y_row_top + 0.8)
+    lower = Channel(top, lower_nets, -0.8, pitch=-0.6)
+    port_y = upper.y[upper_nets[-1]] + 0.9
+
+    # the leg ports sit just above the quiet tracks, since a long riser beside its neighbour couples the two legs
+    leg_y = max(upper.y[net] for net in quiet if net in upper.y) + 0.9
+
+    # terminals to the tracks, cascode sources up to their ports
+    for name, device in placed.items():
+        kind, drain, gate, source, w, l = devices[name]
+        upper.connect(drain, device.drain)
+        lower.connect(gate, device.gate)
+        if name in cascodes:
+            pin = device.source
+            box(top, MET1, pin.left, pin.top - 0.1, pin.right, leg_y + 0.16)
+        else:
+            upper.connect(source, device.source)
     for device in dummies:
         upper.connect("vss", device.source, device.drain)
         lower.connect("vss", device.gate)
-    upper.connect("vss", inverter1_n.source, inverter2_n.source, switch_off.source)
-    for channel in (upper, lower):
-        channel.via("vss", left_ring)
+    upper.connect("vdd", *well_taps)
 
-    # ibias, the switched gate and both inverter outputs, joined above and below by risers past the row
-    joined = [
-        ("ibias", [diode.drain, switch_n.drain, switch_p.drain], [diode.gate, out_a[0].gate, out_b[0].gate]),
-        ("vsw", [switch_n.source, switch_p.source, switch_off.drain],
-         [device.gate for device in out_a[1:] + out_b[1:]]),
-        ("rangeb", [inverter1_n.drain, inverter1_p.drain],
-         [inverter2_n.gate, inverter2_p.gate, switch_p.gate, switch_off.gate]),
-        ("rangeon", [inverter2_n.drain, inverter2_p.drain], [switch_n.gate]),
-    ]
-    for index, (name, pins, gates) in enumerate(joined):
-        x = 47.5 + 0.6 * index
-        upper.connect(name, *pins)
-        lower.connect(name, *gates)
-        lower.via(name, x)
-        upper.drop(name, x, lower.y[name] - 0.16, 0.26)
-    lower.connect("range", inverter1_n.gate, inverter1_p.gate)
-    upper.connect("vdd", inverter1_p.source, inverter2_p.source, well_tap)
+    # grounded met1 between the gate drops of neighbouring pairs
+    for left, right in zip(row, row[1:]):
+        if left[0][3:4] != right[0][3:4] and left[0].startswith("xm") and right[0].startswith("xm"):
+            x_gap = (placed[left[0]].right + placed[right[0]].left) / 2
+            box(top, MET1, x_gap - 0.07, lower.y["vss"], x_gap + 0.07, lower.last - 0.2)
+            via1(top, x_gap, lower.y["vss"])
 
-    # diode source down to the first segment
-    upper.connect("xb", diode.source)
-    upper.extend("xb", drop_x)
-    box(top, MET2, drop_x - 0.16, strip_y[1], drop_x + 0.16, upper.y["xb"])
-    via1(top, drop_x, strip_y[1])
+    # each pair's sources joined above the tracks, one port a leg
+    for output in outputs:
+        for finger in range(1, 6):
+            pin, dump = placed[f"xmp{output}{finger}"].source, placed[f"xmq{output}{finger}"].source
+            box(top, MET1, pin.left, leg_y - 0.2, dump.right, leg_y + 0.16)
+            label(top, MET1_LABEL, pin.center().x, leg_y, f"d{output}{finger}")
+    for index in range(1, 6):
+        label(top, MET1_LABEL, placed[f"xmcf{index}"].source.center().x, leg_y, f"df{index}")
 
-    # segments in series, jumpers at alternate ends, the last and the dummies to the ring
+    # nets on both sides joined by risers at the end of their group
+    x_riser = {group: end for group, end in group_end.items()}
+    x_riser["ibias"] = x_diode_riser
+    x_riser.update({output: x_gate_risers for output in outputs})
+    for net in lower_nets:
+        if net in upper_nets and net != "vss":
+            if net == "ibias" or net.startswith("range"):
+                group = net[:5]
+            elif net[0] == "g":
+                group = net[1]
+            else:
+                group = net[2] if net.startswith("vr") else net[-1]
+                x_riser.setdefault("logic_" + group, group_end[group])
+                group = "logic_" + group
+            lower.via(net, x_riser[group])
+            upper.drop(net, x_riser[group], lower.y[net] - 0.16, 0.26)
+            x_riser[group] += 0.6
+            if net[0] == "g":
+                x_riser.update({output: x_riser[group] for output in outputs})
+    x = max(x_riser.values())
+    x_risers_end = x
+
+    # resistor strips under the row: dummy, the bias chain, four segments for each output rail, dummy
+    chains = [("xb", "vss", 8)] + [("ibias", rail, 4) for rail in rails]
+    strip = cells["core_high_po"]
+    y_first = lower.y[lower_nets[-1]] - 4.0
+    count = 2 + sum(length for _, _, length in chains)
+    strip_y = [y_first - STRIP_PITCH * index for index in range(count)]
+    strip_x = 43.0
+    for y in strip_y:
+        top.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(strip_x, y))))
     pad_left, pad_right = strip_x - 41.0, strip_x + 41.0
-    for index in range(1, 8):
-        x = pad_left if index % 2 else pad_right
-        box(top, MET1, x - 0.3, strip_y[index], x + 0.3, strip_y[index + 1])
-    for y in (strip_y[0], strip_y[9]):
+
+    # chains in series with jumpers at alternate ends, the free ends on the right to met3 columns
+    ends = []
+    first = 1
+    for start, end, length in chains:
+        for step in range(length - 1):
+            x = pad_left if step % 2 == 0 else pad_right
+            box(top, MET1, x - 0.3, strip_y[first + step], x + 0.3, strip_y[first + step + 1])
+        ends += [(start, strip_y[first]), (end, strip_y[first + length - 1])]
+        first += length
+
+    # extent of the ring
+    caps_y = strip_y[-1] - 4.0
+    left_ring = min(pad_left - 2.0, -2.0)
+    x_column = max(pad_right + 1.5, 0.0)
+    columns_needed = sum(1 for net, _ in ends if net != "vss")
+    right_ring = max(x_risers_end, x_column + 0.8 * columns_needed, 0) + 2.0
+
+    for net, y in ends:
+        if net == "vss":
+            box(top, MET1, pad_right, y - 0.3, right_ring, y + 0.3)
+            continue
+        box(top, MET1, pad_right, y - 0.3, x_column + 0.16, y + 0.3)
+        via_stack(top, x_column, y, MET3)
+        box(top, MET3, x_column - 0.2, y, x_column + 0.2, upper.y[net])
+        via2(top, x_column, upper.y[net])
+        upper.extend(net, x_column)
+        x_column += 0.8
+    for y in (strip_y[0], strip_y[-1]):
         box(top, MET1, left_ring, y - 0.3, pad_left, y + 0.3)
         box(top, MET1, pad_right, y - 0.3, right_ring, y + 0.3)
-    box(top, MET1, pad_right, strip_y[8] - 0.3, right_ring, strip_y[8] + 0.3)
+
+    # bias and rail capacitors below the strips, top plates up to their tracks on met4, bottom plates to vss
+    capacitors = [("cascode_mim_bias", "ibias")] + [("cascode_mim_rail", rail) for rail in rails]
+    x = left_ring + 2.0
+    bottom_ring = min(caps_y - cells[name].dbbox().height() for name, _ in capacitors) - 3.0
+    x_plate_riser = []
+    for name, net in capacitors:
+        cell = cells[name]
+        outline = cell.dbbox()
+        origin = db.DVector(x - outline.left, caps_y - outline.top)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin)))
+        plates = db.Region(cell.begin_shapes_rec(layout.layer(*MET4))).merged()
+        plates = sorted((piece.bbox().to_dtype(layout.dbu).moved(origin) for piece in plates.each()),
+                        key=lambda piece: piece.left)
+        wide = [piece for piece in plates if piece.width() > 1.0]
+        narrow = [piece for piece in plates if piece.width() <= 1.0]
+        plate_top = max(piece.top for piece in plates)
+        for piece in wide:
+            box(top, MET4, piece.left, piece.top - 0.1, piece.right, plate_top + 1.4)
+        box(top, MET4, wide[0].left, plate_top + 0.6, wide[-1].right, plate_top + 1.4)
+        riser = wide[0].left + 1.0 + 1.2 * len(x_plate_riser)
+        x_plate_riser.append(riser)
+        box(top, MET4, riser - 0.5, plate_top + 1.0, riser + 0.5, upper.y[net])
+        via3(top, riser, upper.y[net])
+        upper.extend(net, riser)
+        for piece in narrow:
+            box(top, MET4, piece.left, piece.bottom + 0.1, piece.right, bottom_ring + 1.5)
+        x += outline.width() + 3.0
+    right_ring = max(right_ring, x)
+    box(top, MET4, left_ring + 2.0, bottom_ring + 1.0, x - 3.0, bottom_ring + 2.0)
+    for x in (left_ring + 2.5, x - 3.5):
+        via_stack(top, x, bottom_ring, MET4)
+        box(top, MET4, x - 0.25, bottom_ring, x + 0.25, bottom_ring + 1.5)
+    top_ring = port_y + 0.75
+    guard_ring(top, left_ring, bottom_ring, right_ring, top_ring)
+
+    # ptap bar under the nfets, on li into both sides of the ring
+    edges = [left_ring] + [edge for x_well, x_tap in wells for edge in (x_well - 0.6, x_tap + 1.4)] + [right_ring]
+    for start, end in zip(edges[0::2], edges[1::2]):
+        tap_bar(top, start, -0.6, end, -0.6, metal=False, inset=0.6)
+    for channel in (upper, lower):
+        channel.via("vss", left_ring)
+        for net in shields:
+            if net in channel.y:
+                channel.via(net, left_ring)
+                channel.extend(net, x_risers_end)
 
     # ports on metal
-    label(top, MET2_LABEL, out_a[2].drain.center().x, upper.y["iout_a"], "iout_a")
-    label(top, MET2_LABEL, out_b[2].drain.center().x, upper.y["iout_b"], "iout_b")
-    label(top, MET2_LABEL, diode.drain.center().x, upper.y["ibias"], "ibias")
-    label(top, MET2_LABEL, inverter1_n.gate.center().x, lower.y["range"], "range")
-    label(top, MET2_LABEL, well_tap.center().x, upper.y["vdd"], "vdd")
+    for output in outputs:
+        label(top, MET2_LABEL, upper.span[f"iout_{output}"][0], upper.y[f"iout_{output}"], f"iout_{output}")
+    for net in ["vdd", "ibias", "pref", "pbias"]:
+        label(top, MET2_LABEL, upper.span[net][0], upper.y[net], net)
+    for net in ["range", "sink0", "sink1", "sink2", "sink3"]:
+        label(top, MET2_LABEL, lower.span[net][0], lower.y[net], net)
     label(top, MET1_LABEL, left_ring, (bottom_ring + top_ring) / 2, "vss")
 
     for channel in (upper, lower):
@@ -445,18 +691,17 @@ def main():
 
     # the cascode devices have one gate contact, at the bottom, so that source and drain leave upwards
     cascode_fet = dict(nf=1, guard=0, topc=0, botc=1)
-    paths = generate({
+    devices = {
         "mirror_nfet": ("nfet_01v8_lvt", dict(w=10, l=2, nf=1, guard=0, topc=0)),
         "mirror_generic_po": ("res_generic_po", dict(w=1, l=75.18, guard=0)),
+        "mirror_mim": ("cap_mim_m3_1", dict(w=30, l=30, nx=3, ny=2)),
         "core_high_po": ("res_high_po_0p69", dict(l=80, guard=0)),
-        "cascode_nfet_w4_l0p4": ("nfet_01v8", dict(w=4, l=0.4, **cascode_fet)),
-        "cascode_nfet_w1_l0p4": ("nfet_01v8", dict(w=1, l=0.4, **cascode_fet)),
-        "cascode_nfet_w1_l0p15": ("nfet_01v8", dict(w=1, l=0.15, **cascode_fet)),
-        "cascode_nfet_w0p42_l1": ("nfet_01v8", dict(w=0.42, l=1, **cascode_fet)),
-        "cascode_nfet_w0p42_l0p15": ("nfet_01v8", dict(w=0.42, l=0.15, **cascode_fet)),
-        "cascode_pfet_w1_l0p15": ("pfet_01v8", dict(w=1, l=0.15, **cascode_fet)),
-        "cascode_pfet_w0p84_l0p15": ("pfet_01v8", dict(w=0.84, l=0.15, **cascode_fet)),
-    }, BUILD / "devices")
+    }
+    for kind, drain, gate, source, w, l in cascode_devices().values():
+        devices[device_cell(kind, w, l)] = (kind + "_01v8", dict(w=w, l=l, **cascode_fet))
+    devices["cascode_mim_bias"] = ("cap_mim_m3_1", dict(w=30, l=30, nx=2))
+    devices["cascode_mim_rail"] = ("cap_mim_m3_1", dict(w=22, l=22))
+    paths = generate(devices, BUILD / "devices")
 
     layout = db.Layout()
     layout.dbu = 0.001

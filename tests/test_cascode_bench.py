@@ -2,7 +2,9 @@ import pytest
 
 from test_benches import run_bench
 
-BLOCK = dict(current_a=1e-6, current_b=1e-6, rout_a=1e9, rout_b=1e9, leak_a=0, leak_b=0)
+OUTPUTS = "abcd"
+BLOCK = {f"{name}_{output}": value for output in OUTPUTS
+         for name, value in (("current", 1e-6), ("rout", 1e9), ("leak", 0))}
 
 
 def run_cascode(folder, mirror=True, **case):
@@ -13,17 +15,19 @@ def run_cascode(folder, mirror=True, **case):
 
 # output resistance
 
-@pytest.mark.parametrize("rout_a, rout_b", [(500e6, 2e9), (2e9, 500e6), (60e6, 80e6), (80e6, 60e6)],
-                         ids=["a_500m", "b_500m", "a_60m", "b_60m"])
-def test_rout_mohm_smaller_output(tmp_path, rout_a, rout_b):
-    run = run_cascode(tmp_path, rout_a=rout_a, rout_b=rout_b)
-    assert run.figure("rout_mohm") == pytest.approx(min(rout_a, rout_b) / 1e6, rel=1e-3)
+@pytest.mark.parametrize("output", OUTPUTS)
+@pytest.mark.parametrize("low, high", [(500e6, 2e9), (60e6, 80e6)], ids=["500m", "60m"])
+def test_rout_mohm_smaller_output(tmp_path, output, low, high):
+    routs = {f"rout_{name}": (low if name == output else high) for name in OUTPUTS}
+    run = run_cascode(tmp_path, **routs)
+    assert run.figure("rout_mohm") == pytest.approx(low / 1e6, rel=1e-3)
 
 
-def test_rout_mohm_open_output(tmp_path):
-    run = run_cascode(tmp_path, current_b=0, rout_b=1e15)
+@pytest.mark.parametrize("output", ["b", "d"])
+def test_rout_mohm_open_output(tmp_path, output):
+    run = run_cascode(tmp_path, **{f"current_{output}": 0, f"rout_{output}": 1e15})
     assert "rout_mohm" not in run.figures
-    assert any("iout_b" in line for line in run.errors)
+    assert any(f"iout_{output}" in line for line in run.errors)
 
 
 def test_rout_mohm_without_mirror(tmp_path):
@@ -34,7 +38,8 @@ def test_rout_mohm_without_mirror(tmp_path):
 
 # off-finger leakage
 
-@pytest.mark.parametrize("leak_a, leak_b", [(30e-12, 5e-12), (5e-12, 30e-12)], ids=["a", "b"])
-def test_off_leak_na_larger_output(tmp_path, leak_a, leak_b):
-    run = run_cascode(tmp_path, leak_a=leak_a, leak_b=leak_b)
-    assert run.figure("off_leak_na") == pytest.approx(4 * max(leak_a, leak_b) * 1e9, rel=1e-3)
+@pytest.mark.parametrize("output", OUTPUTS)
+def test_off_leak_na_larger_output(tmp_path, output):
+    leaks = {f"leak_{name}": (30e-12 if name == output else 5e-12) for name in OUTPUTS}
+    run = run_cascode(tmp_path, **leaks)
+    assert run.figure("off_leak_na") == pytest.approx(4 * 30e-3, rel=1e-3)

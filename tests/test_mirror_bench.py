@@ -2,7 +2,7 @@ import pytest
 
 from test_benches import run_bench
 
-LEGS = [f"{side}{index}" for side in "ab" for index in range(1, 6)]
+LEGS = [f"{side}{index}" for side in "abcdf" for index in range(1, 6)]
 
 
 def copies(**ratios):
@@ -38,10 +38,11 @@ def test_unit_ratio_pct_reference_through_source_resistance(tmp_path):
     assert run.figure("unit_ratio_pct") == pytest.approx(100, abs=1e-3)
 
 
-# spread of the ten legs, largest and smallest in both orders
+# spread of the 25 legs, largest and smallest in both orders
 
-@pytest.mark.parametrize("ratios", [dict(a2=1.01, b4=0.98), dict(a2=0.98, b4=1.01), dict(b5=1.02, a5=0.995)],
-                         ids=["a_high", "b_high", "b_last"])
+@pytest.mark.parametrize("ratios", [dict(a2=1.01, d4=0.98), dict(a2=0.98, d4=1.01), dict(f5=1.02, c3=0.995),
+                                    dict(f1=0.97, b5=1.004)],
+                         ids=["a_high", "d_high", "feeder_last", "feeder_low"])
 def test_spread_pct_largest_and_smallest(tmp_path, ratios):
     run = run_bench(tmp_path, "mirror.sp", cells=["mirror_copy.spice"], **copies(**ratios))
     assert run.figure("spread_pct") == pytest.approx(spread_pct(ratios), abs=1e-3)
@@ -55,9 +56,10 @@ def test_unit_ratio_pct_open_reference(tmp_path):
     assert "unit_ratio_pct" not in run.figures
 
 
-@pytest.mark.parametrize("ratio", [0.0, -1.0], ids=["leg_off", "leg_sourcing"])
-def test_unit_ratio_pct_leg_not_sinking(tmp_path, ratio):
-    run = run_bench(tmp_path, "mirror.sp", cells=["mirror_copy.spice"], **copies(b3=ratio))
+@pytest.mark.parametrize("leg, ratio", [("b3", 0.0), ("d2", -1.0), ("f4", 0.0)],
+                         ids=["leg_off", "leg_sourcing", "feeder_off"])
+def test_unit_ratio_pct_leg_not_sinking(tmp_path, leg, ratio):
+    run = run_bench(tmp_path, "mirror.sp", cells=["mirror_copy.spice"], **copies(**{leg: ratio}))
     assert run.errors
     assert "unit_ratio_pct" not in run.figures
 
