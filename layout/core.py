@@ -399,7 +399,7 @@ def via_stack(cell, x, y, top_layer):
 
 
 def cascode_devices():
-    """the mosfets of the schematic, by name: (nfet or pfet, drain, gate, source, w, l)"""
+    """the mosfets of the schematic, by name: (kit device such as pfet_01v8_lvt, drain, gate, source, w, l)"""
     devices = {}
     text = (ROOT / "ip" / "rodwell_cascode.spice").read_text().replace("\n+", " ")
     for line in text.splitlines():
@@ -407,7 +407,7 @@ def cascode_devices():
         if not words or not words[0].startswith("xm"):
             continue
         params = dict(word.split("=") for word in words[6:] if "=" in word)
-        kind = "pfet" if "pfet" in words[5] else "nfet"
+        kind = words[5].removeprefix("sky130_fd_pr__")
         devices[words[0]] = (kind, words[1], words[2], words[3], float(params["w"]), float(params["l"]))
     return devices
 
@@ -439,7 +439,7 @@ def cascode(layout, cells):
     dummies = []
     x = 0.0
     for name, mirror in row:
-        cell = cells[device_cell("nfet", 4, 0.4)] if name == "dummy" else cells[device_cell(*devices[name][0:1],
+        cell = cells[device_cell("nfet_01v8", 4, 0.4)] if name == "dummy" else cells[device_cell(*devices[name][0:1],
                                                                                             *devices[name][4:])]
         device = Device(top, cell, x, mirror)
         if name == "dummy":
@@ -458,8 +458,8 @@ def cascode(layout, cells):
                 x_well = x + 0.4
                 x = x_well + 1.0
             for name in members:
-                if devices[name][0] == kind:
-                    placed[name] = device = Device(top, cells[device_cell(kind, *devices[name][4:])], x)
+                if devices[name][0].startswith(kind):
+                    placed[name] = device = Device(top, cells[device_cell(devices[name][0], *devices[name][4:])], x)
                     x = device.right + 0.6
         x_tap = x + 0.4
         wells.append((x_well, x_tap))
@@ -698,7 +698,7 @@ def main():
         "core_high_po": ("res_high_po_0p69", dict(l=80, guard=0)),
     }
     for kind, drain, gate, source, w, l in cascode_devices().values():
-        devices[device_cell(kind, w, l)] = (kind + "_01v8", dict(w=w, l=l, **cascode_fet))
+        devices[device_cell(kind, w, l)] = (kind, dict(w=w, l=l, **cascode_fet))
     devices["cascode_mim_bias"] = ("cap_mim_m3_1", dict(w=30, l=30, nx=2))
     devices["cascode_mim_rail"] = ("cap_mim_m3_1", dict(w=22, l=22))
     paths = generate(devices, BUILD / "devices")
