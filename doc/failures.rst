@@ -4,8 +4,9 @@ Design failures
 Each entry is a failure met while designing, with its cause and the fix. The
 figures come from block simulations run while designing, outside CI, at the
 corner named, except where a whole run is named. Limits
-that stay unmet after three attempts are recorded here with each attempt. No
-limit is unmet at present.
+that stay unmet after three attempts are recorded here with each attempt. One
+project row, mode_change_excursion, is unmet on the extracted core, and its
+attempts are the entries headed "Mode change".
 
 Comparator offset from kickback
   With a strong tail (W/L 4/0.15) the StrongARM latch showed 18 mV of
@@ -255,3 +256,55 @@ Logic bench slowed by checks at every clock edge
   parts made the bench about ten times slower (44 s). The lines depend only
   on the pins, so those checks now run just after each pin change, and the
   clock-edge check keeps only "sink and source high together".
+
+False pin current with trapezoidal integration
+  After a steering step the transient showed a pin current 6% off for tens of
+  microseconds while every node had settled. Gear integration removes it, so
+  every transient bench runs with method=gear.
+
+Mode change: steering that broke before it made
+  The first cascode block turned the old cascode off about 8 ns before the
+  new one came on. The unit drain fell 70 mV, coupled through the drain
+  overlap onto the mirror's gate line, which dipped 4 mV, and the other
+  outputs moved 2.0 to 3.7% in the 5 uA range. Gate drivers that pull a gate
+  off only after its partner is on, a bias rail of its own for each output
+  (153 kohm and 1 pF from ibias) and 10.8 pF of MiM on the gate line brought
+  it to 0.35% on the schematic. Slower gate pull-ups (L = 0.6) gave 6.4 to 7%
+  and were dropped.
+
+Mode change: a gate line kicked by a logic track in the drawn cascode
+  The first drawn cascode block moved the other outputs by 12 to 26% when
+  extracted. A logic track ran beside a gate line that floats for a moment
+  while its finger is steered (35 fF), kicked it to 1.34 V, and the unit drain
+  rose 260 mV. Grouped tracks, vss shields between groups, one riser column and
+  grouped mirror legs brought it to 2.2 to 3.2% at typical.
+
+Mode change: fingers 2 to 5 cut for 100 ns at ss, -40 C
+  At slow_mos_low_res the extracted core read 5.6%. The gate drivers of
+  fingers 2 to 5 charge the dump-side gates through two regular-Vt pfets in
+  series from the output's rail, and with 1 V across them at ss, -40 C they
+  barely conduct, so both cascodes of those fingers were off for about
+  100 ns. The unit drains fell to 0.12 V, the devices went into triode and
+  drew 0.6 uA each from the gate line. lvt pfets (L = 0.35) in the gate
+  drivers bring it to 1.17% (third attempt of mode_change_excursion).
+
+Mode change: the cascode bias sagging under the steered gates
+  The remaining excursion on the extracted core follows the cascode bias. The
+  newly steered gates take their charge from their output's rail, which
+  refills from ibias, and ibias (3.6 pF on a 1 uA diode with 300 kohm of
+  degeneration) sags 17 mV and recovers over about a microsecond. The other
+  outputs' rails follow it through their 0.15 us filters, their unit drains
+  fall 12 mV, and at slow, -40 C, where each unit device keeps only 0.1 V
+  across it, they lose 1.2% for about 1 us. Four times the rail capacitance
+  did not help. 10 pF more on ibias read 0.8% in a probe of the extracted
+  netlist, but the wider capacitor array broke the drawn block's wiring (LVS
+  refused three resistor ends) and was taken out again. 11.4 pF of moscaps on
+  ibias in the converter gave 0.91% at slow_mos_low_res but 1.29% at slow,
+  where iout_b, the neighbour of iout_a in the drawn row, moves 1% within
+  0.1 us while iout_d moves 0.4%, which points at coupling in the drawn
+  cascode block; it also slowed start-up at slow to 31 us, and was taken out
+  again. Best figure on the
+  extracted core, after the three attempts above: 1.17% at slow_mos_low_res,
+  1.16% at slow, 1.04% at fast, 0.80% at typical and 0.67% at
+  fast_mos_high_res (``signoff sim signoff/rodwell_bias.toml modechange``
+  at each corner). The figure of the whole run is in the datasheet.
