@@ -200,8 +200,12 @@ def plot_compliance(run):
 def plot_mode_change(run):
     time, *currents = read_sweep(run / "spec" / "modechange" / "typical" / "modechange.dat")
     fig, axes = figure(height=3.4, columns=2)
+    # from 20 us, after the supply ramp; the edges' displacement spikes run off the scale
+    shown = [index for index, value in enumerate(time) if value >= 20e-6]
     for pin, current in zip(OUTPUTS, currents):
-        axes[0].plot([1e6 * value for value in time], [1e6 * value for value in current], label=f"iout_{pin}")
+        axes[0].plot([1e6 * time[index] for index in shown], [1e6 * current[index] for index in shown],
+                     label=f"iout_{pin}")
+    axes[0].set_ylim(-6.5, 6.5)
     axes[0].set_xlabel("time (us)")
     axes[0].set_ylabel("pin current, sinking positive (uA)")
     axes[0].set_title("iout_a off, on, to source and back; range 5 to 1 uA and back", fontsize=8)

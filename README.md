@@ -153,38 +153,54 @@ took it in changed only the datasheet and the README).
 
 ## Model
 
-model/rodwell_bias_model.sv is a real-number SystemVerilog model of each
-output's current, written as the design's equations: the string and R_ref
+model/rodwell_bias_model.sv is a real-number SystemVerilog model of the four
+pin currents, written as the design's equations: the string and R_ref
 resistors with their first- and second-order coefficients, the PMOS copy
-ratio k_copy, the mirror's source difference D (PTAT term plus a linear
-one), the supply slope and the range fingers. The model bench
-(benches/model.py) takes every parameter from block simulations at the
-corner it runs: the resistor pieces alone at -40, 27 and 125 C, the string
-measured inside the converter, k_copy and the supply slope in place, and D
-from the currents measured in the circuit as I_unit R_unit - I_ref R_ref. It
-trims the transistors by the DC search, gives the model that code and half
-state, and compares the two at that code and at codes 0 and 31, at -40, 27
-and 125 C, in both ranges. `make model-check` runs it at one corner.
+ratio k_copy, the mirror's source difference D (a PTAT term that grows with
+ln(I_ref / 5 uA), plus a linear term), the supply slope, the range fingers,
+the PMOS ratio k_p of the sourcing range and the off state. An output sinks
+fingers(range) times the unit current, sources k_p times that, and carries
+nothing when off.
+
+The model bench (benches/model.py) takes every parameter from block
+simulations at the corner it runs, and fits nothing to the whole circuit:
+the resistor pieces alone at -40, 27 and 125 C, the string inside the
+converter, k_copy and the supply slope from the converter feeding the mirror,
+D from rodwell_mirror alone fed the converter's currents at codes 0, 16 and
+31 with its drains held at the cascodes' source level, and k_p from
+rodwell_source alone. It then trims the transistors by the DC search, gives
+the model that code and half state, and compares the two at the trim code
+and codes 0, 6, 24 and 31, at -40, 0, 27, 85 and 125 C, in both ranges,
+sinking and sourcing, at 1.8 V and the corner's supply, and every output off
+at the trim code. `make model-check` runs it at one corner.
 
 ## Trim logic and flow
 
-rtl/rodwell_trim.sv is checked by two benches in Icarus. The RTL testbench
-(tb/rodwell_trim_tb.sv, `make rtl-test`) runs the SAR against a threshold.
-The logic bench (tb/rodwell_logic_tb.sv, `make logic`) runs it around the
-model, with the pin settling through the 200 kohm tester load, a comparator
-with an offset of either sign and the 50 kHz trim_clk, and checks the fused
-code against the model's best code for 148 parts at both ends of the range,
-in the middle and within microvolts of a code boundary, the normal-mode
-output, the range forced in trim, aborts at every cycle of the search, second
-trims and reset in the middle of a search. The reset test
-(tb/rodwell_reset_tb.sv) counts outputs left X or Z after reset.
+rtl/rodwell_trim.sv holds the SAR and the mode decoder. In normal mode the
+decoder gives sink = en & ~src and source = en & src for each output and
+passes the range pin on; while trim_en is high it gives iout_a sinking in
+the 5 uA range and the other outputs off, whatever en, src and range say. It
+is checked by two benches in Icarus. The RTL testbench (tb/rodwell_trim_tb.sv,
+`make rtl-test`) runs the SAR against a threshold and every mode. The logic
+bench (tb/rodwell_logic_tb.sv, `make logic`) runs it around the model, with
+the pin settling through the 200 kohm tester load, a comparator with an
+offset of either sign and the 50 kHz trim_clk, and checks the fused code
+against the model's best code for 148 parts at both ends of the range, in
+the middle and within microvolts of a code boundary, aborts at every cycle of
+the search, second trims, reset in the middle of a search, all 256
+combinations of en and src in both ranges against the model, the override
+during trim, mode pins changed at every cycle of a search, and that no output
+ever has its sink and source lines high together. The reset test
+(tb/rodwell_reset_tb.sv) counts outputs left X or Z after reset, with the
+mode pins known, unknown and partly unknown. In normal mode a sink or source
+line whose own en or src pin is unknown follows that pin, so it is listed by
+the test and not counted; every other unknown bit counts.
 
 flow/ takes rodwell_trim through the machine's stock OpenROAD flow for
 sky130hd (`make flow`), with CORNERS = slow fast (ss_n40C_1v60 and
 ff_n40C_1v95), a 5% derate, trim_clk at 50 kHz and every port constrained.
-In the CI run named in the datasheet the routed design is 178 cells, 22 of them
-flip-flops and 30 tap cells, on a 60 x 60 um die. flow/run.py reads the flow's own
-reports and fails on any that is missing.
+The mode decoder and its 16 pins need a 65 x 65 um die. flow/run.py reads the
+flow's own reports and fails on any that is missing.
 
 ## Planted faults
 
@@ -193,16 +209,23 @@ project, and must fail a row that passes without it.
 
 | Fault | Where | Caught by |
 |---|---|---|
-| iref_four_units: the reference leg's PMOS copy has four units, not five | converter (schematic) | trim_code_margin, code 2 at typical (k_copy 0.81 in the model bench) |
-| comparator_output_inverted: the output buffer is driven from hold, not holdb | comparator (schematic) | function_typical, code 31 |
+| iref_four_units: the reference leg's PMOS copy has four units, not five | converter (schematic) | trim_code_margin |
+| comparator_output_inverted: the output buffer is driven from hold, not holdb | comparator (schematic) | function_typical |
+| pmos_reference_three_units: the PMOS reference of the sourcing range has three units, not four | rodwell_source (schematic) | source_function, every sourcing output about 34% high |
+| steering_one_phase: the dump-side gate driver of finger 1 of iout_a takes the pin side's lines | rodwell_cascode (drawn, with build = make layout) | function_typical |
 | unit_leg_finger_short: leg b1 drawn with three fingers | layout/core.py | lvs of rodwell_mirror (W=30 in the layout, 40 in the schematic) |
 | sar_polarity: the SAR keeps a bit on the inverse of comp_out | rtl/rodwell_trim.sv | logic_bench |
+
+layout/core.py places and wires the cascode block from the devices and nets
+of ip/rodwell_cascode.spice, so the steering fault patches the schematic and
+`make layout` draws the same slip. LVS still matches, and the extracted rows
+see the output sink and dump at once.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole circuit trimmed by its own logic at the typical corner, printing the code and both outputs in both ranges |
+| `make sim` | the whole circuit trimmed by its own logic at the typical corner, printing the code and every output in both ranges, sinking and sourcing |
 | `make layout` | draws the mirror and cascode blocks into build/layout |
 | `make pex` | extracts the drawn blocks (capacitance only) into build/extracted |
 | `make test` | what CI runs: the layout, the RTL testbench, the tests of the benches' measurement code, `signoff run` on every configuration in signoff/, the datasheet, and the pending list |
@@ -215,6 +238,8 @@ another), `make logic` runs the logic bench and the reset test, and
 `make flow` the OpenROAD flow. `make datasheet` writes doc/datasheet.rst and
 its plots from the last whole run in build/signoff, running the model for the
 long sweeps and the extracted rows again on the schematic.
+ip/rodwell_mirror.py and ip/rodwell_source.py type out the two regular
+netlists beside them.
 
 ## Sign-off
 
@@ -223,15 +248,15 @@ the benches at the locked corners and holds each figure to the locked limits
 (`signoff help` describes it). Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints. That list also names every part of the
-specification that is not built yet, and is empty now.
+specification that is not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ip | one block a file, and rodwell_bias.spice, the analog top |
-| rtl | rodwell_trim.sv (SAR and code multiplexer) and its d_cosim wrapper |
-| model | rodwell_bias_model.sv, the real-number model of the output current |
+| ip | one block a file, rodwell_bias.spice (the analog top), and the scripts that type out the mirror and source netlists |
+| rtl | rodwell_trim.sv (SAR, code multiplexer and mode decoder) and its d_cosim wrapper |
+| model | rodwell_bias_model.sv, the real-number model of the pin currents |
 | tb | the SAR's own testbench, the logic bench around the model and the reset test |
 | flow | the OpenROAD configuration, constraints and script of rodwell_trim |
 | layout | core.py, the klayout.db script of the drawn core |
@@ -246,16 +271,24 @@ layout/core.py draws the mirror and cascode blocks with klayout.db. The
 devices are the kit's own, made by Magic's device generators, and the script
 places and wires them on fixed tracks.
 
-| Block | Drawing | Area | Wiring |
-|---|---|---|---|
-| rodwell_mirror | 12 devices of four W=10 L=2 fingers in two rows of 26 with a dummy at each end, common centroid with the reference pair at the centre; 64 res_high_po strips of the unit legs and R_ref in one interleaved array with a dummy at each end; 8 res_generic_po pieces of R_ref in their own array with dummies; ptap guard ring | 19022 um2 | 826.5 fF |
-| rodwell_cascode | 10 cascodes in one row interleaved a/b between two dummies, each output's drains joined with equal stubs; bias diode and its 8 strips beside them with dummy strips; range switches and inverters outside the row; ptap guard ring | 3381 um2 | 85.2 fF |
+| Block | Drawing |
+|---|---|
+| rodwell_mirror | 27 devices of four W=10 L=2 fingers in one common-centroid array with the reference pair at the centre and the four outputs' legs and the feeders placed symmetrically about it, a dummy at the end of every row; the res_high_po strips of the 25 legs and R_ref in one interleaved array with dummy strips; the res_generic_po pieces of R_ref in their own array with dummies; six MiM plates on the gate line; ptap guard ring |
+| rodwell_cascode | the 20 steering pairs interleaved by output and the five feeder cascodes in one row between dummies, each pair's sources joined in the middle; the bias diode and its strips beside them; gate drivers, inverters and the output rails outside the matched row, with vss shields between the gate lines and the logic tracks; ptap guard ring |
 
 Both pass the kit's KLayout DRC deck and Magic's full rules with no error, and
 LVS (Magic and netgen) matches. `make layout` writes the GDS under
 build/layout and `make pex` the extracted netlists. Neither is committed.
 doc/rodwell_mirror.png and doc/rodwell_cascode.png are drawn from the GDS by
 `layout/core.py --png`.
+
+Extraction is capacitance only, so the metal in series with the degeneration
+resistors is estimated from the drawn track lengths rather than simulated.
+The R_ref path runs on 1.5 um tracks and carries about 100 ohm of metal
+(0.25% of R_ref), about 60 ohm of it in the seven jumpers of the
+res_generic_po chain. Each unit leg carries about 250 ohm (0.11% of R_unit).
+Both shift the output by a fixed amount that the trim removes. With about
+3900 ppm/K for the metal they move the drift by under 0.1% at 125 C.
 
 ## Departures from the specification's description
 
@@ -294,3 +327,19 @@ The trim step is 4.44 kohm of string, an output step of about 1.4% rather
 than 1.1%. The kit's MOS corners also move the poly sheets, so a slow part
 with low resistors and a fast part with high ones are 16% high and 20% low at
 mid code, and the 31 steps must span both with three codes to spare.
+
+The PMOS units of the sourcing range are W 60, L 5 (W*L 300 um2, W/L 12)
+rather than W/L 40 or more. At W 90, L 2 a unit has only 0.18 V of Vsg at
+fast, 125 C, the reference's cascode leaves saturation and k_p reads 1.0058.
+Each reference unit has the fingers' lvt cascode in its drain, so that
+reference and fingers see the same drain voltage.
+
+The mirror's gate line carries 10.8 pF of MiM in the mirror and 23 pF of lvt
+moscaps in the converter, on its iref port, and every output has a bias rail
+of its own for its cascode gates (153 kohm from ibias and 1 pF). Steering an
+output's fingers still couples charge into both lines, which the plan's
+steering alone was to avoid (Design failures, "Mode change").
+
+The cascode block's layout is placed and wired from the devices and nets of
+its schematic, so its LVS checks the drawing and not a second, independent
+entry of the circuit.
