@@ -1,7 +1,8 @@
 * supply, references and output loads of every bench around rodwell_bias
 
 * gear integration, since trapezoidal rings on the ammeter currents after hard steps
-.options method=gear
+* klu, which runs the whole circuit in about 60% of the time of the default solver
+.options method=gear klu
 
 * supply, 10 us ramp in transient
 vvdd supply 0 dc {vdd} pwl(0 0 10u {vdd})

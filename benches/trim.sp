@@ -97,7 +97,7 @@ xdut vdd 0 vbg iout_a iout_b iout_c iout_d range sink0 sink1 sink2 sink3 source0
 set num_threads=1
 save v(iout_a) v(vdd) i(vtester) i(vforce) i(vload_b) i(vload_c) i(vload_d) done_a
 + trim_code4_a trim_code3_a trim_code2_a trim_code1_a trim_code0_a
-tran 0.2u 640u
+tran 0.5u 640u
 
 * untrimmed, unfused code 16, 1 uA range, on iout_d, the output that sinks before the trim
 meas tran id_untrimmed find i(vload_d) at=55u

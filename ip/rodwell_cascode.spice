@@ -41,7 +41,7 @@ xmsa4p dumpoff_a sinkb_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12
 
 * iout_a: own bias rail
 * a gate that switches takes its charge from this rail, which refills slowly from ibias,
-* so the other outputs' cascode gates see no step.
+* so the other outputs see the step only as a slow sag of ibias.
 xrva1 ibias vca1 vss sky130_fd_pr__res_high_po w=0.69 l=80 $ four segments, 153 kohm
 xrva2 vca1 vca2 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrva3 vca2 vca3 vss sky130_fd_pr__res_high_po w=0.69 l=80

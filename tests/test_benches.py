@@ -253,7 +253,9 @@ def test_idd_ua_largest_mode(tmp_path, states, low, high):
 def test_off_leak_na_largest(tmp_path, given, expected):
     case = {f"on_{pin}": 1e-6 for pin in "abcd"} | dict(leak_scale1=1) | given
     run = run_bench(tmp_path, "leakage.sp", "bias_leakage.spice", **case)
-    assert run.figure("off_leak_na") == pytest.approx(expected, rel=1e-3)
+
+    # with klu the solver leaves about 1 pA at these pin levels
+    assert run.figure("off_leak_na") == pytest.approx(expected, abs=2e-3)
 
 
 def test_off_leak_na_output_that_never_carries(tmp_path):
