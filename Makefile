@@ -65,13 +65,13 @@ trim: build layout
 # every bench once at the crossings of the ranges, outside CI
 crossings: build layout
 	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml trim drift line rout compliance startup loop supply comparator mirror cascode \
+	  signoff sim benches/crossings.toml trim drift line rout compliance startup loop supply comparator leakage modechange source mirror cascode \
 	    --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
 	done
 
 # every configuration in signoff/, and the pending list whatever the verdict
 test: build layout rtl-test
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 tests
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	$(MAKE) datasheet || status=1; \

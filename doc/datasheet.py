@@ -276,7 +276,7 @@ def schematic_values(folder):
     # the rows specified on the extracted core, again on the schematic, for the side-by-side column
     out = folder / "schematic"
     done = subprocess.run(["signoff", "sim", CONFIG, "drift", "line", "rout", "compliance", "--schematic",
-                           "--samples", "0", "-j", "4", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+                           "--samples", "0", "-j", "8", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise DatasheetError(f"signoff sim --schematic failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return read_values(out)

@@ -83,73 +83,91 @@ half a step.
 
 ## Results
 
-Every row of the specification is met, and every configuration in signoff/
-ends SIGNOFF PASS. The figures below are those of the whole `make test` named
-in doc/datasheet.rst (its run R1), which gives every row with its corner, view and run,
-the schematic figure beside the extracted one, and the characteristic curves.
-The mirror and cascode blocks are drawn by layout/core.py and every row
-simulates their extracted netlists (capacitance only). The converter,
-start-up and comparator stay schematic, with estimated wire loads. In the
-table, the view "extracted core" means the two drawn blocks extracted and the
-other three schematic. The corners are those of the locked limits, typical
-(tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff,
-125 C, 1.98 V, res and cap low), and two of the project's own that pair the
-transistors against the resistors: slow_mos_low_res (ss, -40 C, 1.62 V, res
-and cap low) and fast_mos_high_res (ff, 125 C, 1.98 V, res and cap high).
+Every row of the specification is met on all four outputs, sinking and
+sourcing, except the project's own mode_change_excursion row, which stands in
+signoff/pending with its best figure after three recorded attempts (Design
+failures, "Mode change"). rodwell_mirror and rodwell_cascode end SIGNOFF
+PASS, and rodwell_bias ends SIGNOFF OPEN on that row alone. The figures below
+are those of the whole `make test` named in doc/datasheet.rst (its run R1),
+which gives every row with its corner, view and run, the schematic figure
+beside the extracted one, the supply current in every mode and the
+characteristic curves. The mirror and cascode blocks are drawn by
+layout/core.py and every row simulates their extracted netlists (capacitance
+only). The converter, start-up, comparator and source block stay schematic,
+with estimated wire loads, so the view "extracted core" means the two drawn
+blocks extracted and the other four schematic. The corners are those of the
+locked limits, typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and
+cap high) and fast (ff, 125 C, 1.98 V, res and cap low), and two of the
+project's own that pair the transistors against the resistors:
+slow_mos_low_res (ss, -40 C, 1.62 V, res and cap low) and fast_mos_high_res
+(ff, 125 C, 1.98 V, res and cap high).
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| function_typical | at most 3% | 0.786% | typical | extracted core |
-| function_corners | at most 3% | 0.945% | slow | extracted core |
-| trimmed_error | at most 3% | 1.380% | fast at 27 C and 1.8 V, mismatch sample 16 of 30 | extracted core |
-| drift | at most 5% (stretch 3%) | 1.594% | fast_mos_high_res | extracted core |
+| function_typical | at most 3% | 0.751% | typical | extracted core |
+| function_corners | at most 3% | 0.916% | slow | extracted core |
+| trimmed_error | at most 3% | 1.984% | slow at 27 C and 1.8 V, mismatch sample 5 of 30 | extracted core |
+| drift | at most 5% (stretch 3%) | 1.591% | fast_mos_high_res | extracted core |
 | line | at most 2% | 0.244% | fast_mos_high_res | extracted core |
-| output_resistance | at least 50 Mohm (stretch 200) | 1535 Mohm | slow at 125 C | extracted core |
+| output_resistance | at least 50 Mohm (stretch 200) | 1520 Mohm | slow at 125 C | extracted core |
 | compliance | at most 1% | 0.041% | slow | extracted core |
-| startup | at most 50 us | 1.95 us | slow at 1.62 V | extracted core |
+| startup | at most 50 us | 14.25 us | slow at 1.62 V | extracted core |
 | stability | at least 50 deg | 70.1 deg | fast | extracted core |
-| supply_current | at most 30 uA | 14.08 uA | typical | extracted core |
+| supply_current | at most 30 uA | 27.19 uA, every mode (every output off) | typical | extracted core |
 | comparator_offset | sigma at most 3 mV | 1.49 mV | fast at 27 C and 1.8 V, 30 samples | schematic |
-| model_agreement | at most 1% | 0.745% | fast | model against the extracted core |
+| model_agreement | at most 1% | 0.783% | slow_mos_low_res | model against the extracted core |
 | logic_bench | no failure | 0 | | RTL and model in Icarus |
 | logic_reset | no unknown output | 0 | | RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 11996 ns | ss_n40C_1v60 | routed rodwell_trim |
 | flow_hold_slack | at least 0 ns | 0.11 ns | ff_n40C_1v95 | routed rodwell_trim |
 | flow_routing | no violation | 0 | | routed rodwell_trim |
 | flow_derate | at least 5% | 5% | both corners | routed rodwell_trim |
-| startup_final (project) | at most 8.15% | 0.953% | slow at 1.62 V | extracted core |
+| source_function (project) | at most 3% | 0.797% | slow | extracted core |
+| source_trimmed_error (project) | at most 3% | 1.759% | slow at 27 C and 1.8 V, mismatch sample 5 of 30 | extracted core |
+| source_drift (project) | at most 5% (stretch 3%) | 1.563% | fast_mos_high_res | extracted core |
+| source_line (project) | at most 2% | 0.194% | fast_mos_high_res | extracted core |
+| source_output_resistance (project) | at least 50 Mohm (stretch 200) | 1031 Mohm | slow at 125 C | extracted core |
+| source_compliance (project) | at most 1% up to vdd - 0.45 V | 0.055% | slow | extracted core |
+| source_startup (project) | at most 50 us | 22.65 us | slow at 1.62 V | extracted core |
+| source_copy (project) | sigma at most 0.3% | 0.256% | slow, 30 samples | schematic (source block alone) |
+| off_leakage (project) | at most 1 nA | 0.597 nA | fast | extracted core |
+| mode_change_settle (project) | at most 20 us | 10.39 us | fast_mos_high_res | extracted core |
+| mode_change_excursion (project) | at most 1% | 1.171%, unmet | slow_mos_low_res (1.16% at slow, 1.04% at fast, 0.80% at typical) | extracted core |
+| startup_final, source_startup_final (project) | at most 8.15% | 0.953%, 1.066% | slow at 1.62 V | extracted core |
 | loop_dc_phase (project) | at most 90 deg | 0.0028 deg | slow, sample 25 of 30 | extracted core |
-| drift_mismatch (project) | at most 5% (stretch 3%) | 1.544% | slow, sample 11 of 30 | extracted core |
+| drift_mismatch, source_drift_mismatch (project) | at most 5% (stretch 3%) | 1.585%, 1.568% | slow, sample 11 of 30 | extracted core |
 | trim_code_margin (project) | 3 to 28 | 3 to 27 | fast_mos_high_res, slow_mos_low_res | extracted core |
-| unit_copy (rodwell_mirror) | sigma at most 0.5% | 0.390% | fast, 30 samples | extracted mirror |
+| unit_copy (rodwell_mirror) | sigma at most 0.5% | 0.441% | slow, 30 samples | extracted mirror |
 | cascode_rout (rodwell_cascode) | at least 50 Mohm | 1739 Mohm | slow at 125 C | extracted cascode, mirror schematic as its source stage |
 | drc and lvs (rodwell_mirror, rodwell_cascode) | no error, match | no error, match | | drawn |
-| faults | each caught | 4 of 4 | | see Planted faults |
+| faults | each caught | 6 of 6 | | see Planted faults |
 
 The project's rows are its own, in signoff/rodwell_bias.toml and the two
-analog configurations, and hold cases that the locked rows do not reach.
-Stretch rows are printed and gate nothing.
+analog configurations, and hold cases that the locked rows do not reach,
+the sourcing range among them. Stretch rows are printed and gate nothing.
+In the 5 uA range the supply current reaches 59.4 uA with every output off,
+since each dumps its five fingers.
 
 The trim bench runs the whole circuit in ngspice with the SAR logic in Icarus
-through d_cosim. The range pin is held low through the search, so the logic
-itself must force the 5 uA range. The fused code is latched from trim_code on
-trim_done, trim_en is dropped, and both outputs are measured in both ranges.
-Over the 30 mismatch samples at 27 C and 1.8 V the fused codes are 11 to 13
-at typical, 7 to 8 at slow and 20 to 22 at fast, and without mismatch 27 at
-slow_mos_low_res and 3 at fast_mos_high_res, so no code comes within two
-steps of an end.
+through d_cosim. The range pin is held low through the search and the mode
+pins ask for another mode, so the logic itself must force iout_a sinking
+5 uA and the other outputs off. The fused code is latched from trim_code on
+trim_done, trim_en is dropped, a tester relay holds iout_a at 0.9 V, and
+every output is measured in both ranges sinking and then sourcing.
 
 The crossings of the ranges (slow and cold at 1.98 V, fast and hot at
 1.62 V, and transistors against resistors at both temperature ends) were run
-outside CI with `make crossings`. Their figures and trim codes are in the
-document Crossings of the ranges.
+outside CI with `make crossings` on the two-output design. Their figures and
+trim codes are in the document Crossings of the ranges; they have not been
+rerun on the four outputs, and signoff/pending says so.
 
-The whole .ci/run that made these figures, on a clean clone of commit 5966a81
-with an empty HOME, took 47 minutes of CPU in 7 minutes 23 s of wall time on
+The whole .ci/run that made these figures, on a clean clone of commit 400af5d
+with an empty HOME, took 160 minutes of CPU in 30 minutes 4 s of wall time on
 this 8-core machine. It ran the three configurations, the faults, the model,
 logic and flow benches, the tests of the project's own measurement code and
-make datasheet, and wrote the doc/datasheet.rst committed here (the commit that
-took it in changed only the datasheet and the README).
+make datasheet, and wrote the doc/datasheet.rst committed here. The commits
+after it run the tests of the measurement code on four workers and the
+datasheet's schematic reruns on eight, to bring the run under 30 minutes.
 
 ## Model
 
