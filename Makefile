@@ -69,11 +69,18 @@ crossings: build layout
 	    --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
 	done
 
-# every configuration in signoff/, and the pending list whatever the verdict
+# every configuration in signoff/ at once beside the tests of the measurement code, each log printed whole when
+# all have ended, then the datasheet and the pending list whatever the verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: build layout rtl-test
-	$(PYTHON) -m pytest -q -n 4 tests
-	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; done; \
+	rm -rf build/test && mkdir -p build/test
+	status=0; pids=""; \
+	$(PYTHON) -m pytest -q -n 4 tests > build/test/pytest.log 2>&1 & pids="$$pids $$!"; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/test/pytest.log $(CONFIGS:signoff/%.toml=build/test/%.log); do cat $$log; done; \
 	$(MAKE) datasheet || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
