@@ -7,7 +7,7 @@ DRAWN := rodwell_mirror rodwell_cascode
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_mos_low_res slow_mos_low_res_hot \
              fast_mos_high_res fast_mos_high_res_cold
 
-.PHONY: all build layout pex sim trim crossings rtl-test model-check logic flow datasheet test clean
+.PHONY: all build layout pex sim trim crossings vbg-down rtl-test model-check logic flow datasheet test clean
 
 all: build layout
 
@@ -67,6 +67,12 @@ crossings: build layout
 	for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml trim drift line rout compliance startup loop supply comparator leakage modechange source mirror cascode \
 	    --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	done
+
+# the outputs while vbg is held at 0 V, at every corner, outside CI
+vbg-down: build layout
+	for corner in typical slow fast $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml vbg_down --corner $$corner --samples 0 --out build/vbg_down/$$corner || exit 1; \
 	done
 
 # every configuration in signoff/ at once beside the tests of the measurement code, each log printed whole when
