@@ -308,3 +308,24 @@ Mode change: the cascode bias sagging under the steered gates
   1.16% at slow, 1.04% at fast, 0.80% at typical and 0.67% at
   fast_mos_high_res (``signoff sim signoff/rodwell_bias.toml modechange``
   at each corner). The figure of the whole run is in the datasheet.
+
+Drawn comparator: drops of two rows meeting in one channel
+  The first drawn comparator shared one met2 channel between the sources and
+  drains of both nfet rows, and another between the gates of the upper nfet
+  row and of the pfets. Drops from facing devices at the same x met, which
+  shorted the pair's drains together and the inputs of the logic inverters
+  to their outputs, and LVS refused the block (``signoff run
+  signoff/rodwell_comparator.toml --only drc,lvs``). Every row now has
+  channels of its own, and the nets that two rows share rise on met3.
+
+Drawn comparator: via2 pads beside via1 pads
+  A riser's via2 pad, 0.37 um square on a 0.3 um track, stood 0.04 um from a
+  via1 pad of the same track, and the notch between them failed m2.2 in both
+  DRC decks (same run). The via2 pads on the tracks keep to the track's
+  width.
+
+Drawn comparator and start-up: contacts off the grid
+  Tap bars whose ends were sums of device heights centred their contact rows
+  on a 2.5 nm point, and the KLayout deck refused 1,024 licon and mcon
+  vertices of the comparator and 248 of the start-up (x.1b, same run on each
+  block). Row bases, row positions and risers are rounded up to 10 nm.

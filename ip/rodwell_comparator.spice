@@ -20,8 +20,10 @@ xm14 latch gateb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 
 
 * strongarm core
 xm15 tail latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak tail, the pins kick back little before the decision
-xm16 drainp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 30 um2 for 1.4 mv pair sigma, lvt for 0.55 v inputs at ss
-xm17 drainn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 30 um2 for 1.4 mv pair sigma, lvt for 0.55 v inputs at ss
+xm16a drainp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 30 um2 a side in two fingers for 1.4 mv pair sigma, lvt for 0.55 v inputs at ss
+xm16b drainp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ second finger, drawn on the other diagonal of the quad
+xm17a drainn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 30 um2 a side in two fingers for 1.4 mv pair sigma, lvt for 0.55 v inputs at ss
+xm17b drainn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ second finger, drawn on the other diagonal of the quad
 xm18 outn outp drainp vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, offset divided by the pair gain
 xm19 outp outn drainn vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, offset divided by the pair gain
 xm20 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching, acts after the nfet latch
@@ -54,12 +56,5 @@ xm39 holdb hold holdb3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.5
 * output buffer
 xm40 out holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one logic input and its wire
 xm41 out holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for balanced edges
-
-* wire loads
-cinp inp vss 5f
-cinn inn vss 5f
-cclk clk vss 3f
-cen en vss 3f
-cout out vss 3f
 
 .ends rodwell_comparator

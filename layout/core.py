@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -674,6 +675,312 @@ def cascode(layout, cells):
     return top
 
 
+# rodwell_comparator and rodwell_startup: a lower nfet row with its gates down, an upper nfet row turned over, and a
+# pfet row in an nwell, with met2 channels below, between and above the rows and met3 risers between the channels
+
+ROW_GAP = 0.6
+RISER_PITCH = 0.8
+
+
+def gate_pad(cell):
+    region = db.Region(cell.begin_shapes_rec(cell.layout().layer(*MET1))).merged()
+    return min((piece.bbox().to_dtype(cell.layout().dbu) for piece in region.each()), key=lambda pin: pin.bottom)
+
+
+class Finger:
+    """a placed mosfet of a cell with its gate contact at the bottom; base is the gate pad's outer edge, flip turns
+    the device over so that its gate faces up, and mirror puts its source on the right"""
+
+    def __init__(self, top, cell, x, base, mirror=False, flip=False):
+        layout = top.layout()
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*MET1))).merged()
+        gate, *stripes = sorted((piece.bbox().to_dtype(layout.dbu) for piece in region.each()), key=lambda pin: pin.bottom)
+        left, right = sorted(stripes, key=lambda pin: pin.left)
+        if mirror:
+            turn = db.DTrans(db.DTrans.R180 if flip else db.DTrans.M90)
+        else:
+            turn = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0)
+        outline, pad = turn * cell.dbbox(), turn * gate
+        transform = db.DTrans(db.DVector(x - outline.left, base - (pad.top if flip else pad.bottom))) * turn
+        top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        self.gate, self.source, self.drain = (transform * pin for pin in (gate, left, right))
+        placed = transform * cell.dbbox()
+        self.left, self.right, self.bottom, self.top = placed.left, placed.right, placed.bottom, placed.top
+
+
+def row_from(cells, devices, names, x, mirror=False):
+    """(name, x, mirror) for devices placed left to right from x"""
+    placed = []
+    for name in names:
+        placed.append((name, snap(x), mirror))
+        x = snap(x) + cells[devices[name][0]].dbbox().width() + ROW_GAP
+    return placed
+
+
+def symmetric_row(cells, devices, left, right, x_centre=0.0, gap=ROW_GAP):
+    """left half as drawn and right half mirrored, about x_centre"""
+    width = sum(cells[devices[name][0]].dbbox().width() + ROW_GAP for name in left) - ROW_GAP
+    return (row_from(cells, devices, left, x_centre - gap / 2 - width) +
+            row_from(cells, devices, right[::-1], x_centre + gap / 2, mirror=True))
+
+
+def snap(value):
+    """up to the next 10 nm, so that contact rows centred between two edges stay on the 5 nm grid"""
+    return math.ceil(round(value / 0.01, 6)) * 0.01
+
+
+def draw_rows(top, cells, devices, rows, orders, risers, x_free):
+    """devices: name to (cell, drain, gate, source); rows: lower, upper and pfet rows of (name, x, mirror);
+    orders: each channel's tracks from the bottom up, a pair in a tuple sharing one track split at the centre;
+    risers: (net, x, channels) drawn as given, every other net met in two channels gets one at or right of x_free"""
+    lower_row, upper_row, pfet_row = rows
+    sides = (("g1", "sd1"), ("g2", "sd2"), ("g3", "p"))
+    channel_of = {"g1": set(), "sd1": set(), "sd2": set(), "g2": set(), "g3": set(), "p": set()}
+    for row, (gate_channel, pin_channel) in zip(rows, sides):
+        for name, x, mirror in row:
+            cell, drain, gate, source = devices[name]
+            channel_of[gate_channel].add(gate)
+            channel_of[pin_channel].update((drain, source))
+
+    def tracks(channel):
+        entries = orders.get(channel, [])
+        listed = {net for entry in entries for net in (entry if isinstance(entry, tuple) else (entry,))}
+        firsts = [entry[0] if isinstance(entry, tuple) else entry for entry in entries]
+        return ([net for net in firsts if net in channel_of[channel] or net.startswith("shield")] +
+                sorted(channel_of[channel] - listed))
+
+    def reach(row):
+        return max(cells[devices[name][0]].dbbox().top - gate_pad(cells[devices[name][0]]).bottom
+                   for name, _, _ in row)
+
+    # channels and rows from the bottom up; every row has channels of its own, so that drops from two rows never
+    # meet
+    channels = {}
+    y = 0.0
+    if lower_row:
+        channels["g1"] = Channel(top, tracks("g1"), -0.8, pitch=-0.6)
+        channels["sd1"] = Channel(top, tracks("sd1"), snap(reach(lower_row) + 0.8))
+        y = channels["sd1"].last + 0.6
+    channels["sd2"] = Channel(top, tracks("sd2"), y)
+    base_upper = snap(channels["sd2"].last + 0.8 + reach(upper_row))
+    channels["g2"] = Channel(top, tracks("g2"), base_upper + 0.8)
+    channels["g3"] = Channel(top, tracks("g3"), channels["g2"].last + 0.6)
+    base_pfet = snap(channels["g3"].last + 1.6)
+    top_pfet = snap(base_pfet + reach(pfet_row))
+    channels["p"] = Channel(top, tracks("p"), top_pfet + 0.8)
+    for name, channel in channels.items():
+        for entry in orders.get(name, []):
+            if isinstance(entry, tuple):
+                channel.y[entry[1]], channel.widths[entry[1]] = channel.y[entry[0]], channel.widths[entry[0]]
+
+    # devices to their tracks
+    fingers = []
+    for row, base, flip, (gate_channel, pin_channel) in zip(rows, (0.0, base_upper, base_pfet), (False, True, False),
+                                                            sides):
+        for name, x, mirror in row:
+            cell, drain, gate, source = devices[name]
+            finger = Finger(top, cells[cell], x, base, mirror, flip)
+            channels[gate_channel].connect(gate, finger.gate)
+            channels[pin_channel].connect(drain, finger.drain)
+            channels[pin_channel].connect(source, finger.source)
+            fingers.append(finger)
+
+    # risers on met3 between channels
+    drawn = list(risers)
+    given = {net for net, _, _ in risers}
+    wanted = []
+    for net in sorted(set.union(*channel_of.values()) - given - {"vss"}):
+        names = [name for name in channels if net in channel_of[name]]
+        if len(names) > 1:
+            spans = [channels[name].span[net] for name in names]
+            wanted.append((sum(low + high for low, high in spans) / (2 * len(spans)), net, names))
+    x_riser = x_free - RISER_PITCH
+    for x, net, names in sorted(wanted):
+        x_riser = snap(max(x, x_riser + RISER_PITCH))
+        drawn.append((net, x_riser, names))
+    # the via2 pads keep to the track's width, since a pad standing out beside a via1 pad leaves a notch
+    for net, x, names in drawn:
+        ys = [channels[name].y[net] for name in names]
+        for y in ys:
+            box(top, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            box(top, MET2, x - 0.185, y - 0.15, x + 0.185, y + 0.15)
+        for name in names:
+            channels[name].extend(net, x)
+        box(top, MET3, x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+
+    # nwell over the pfet row, tied to vdd by an ntap bar at each end and one under the pfets
+    pfets = fingers[len(lower_row) + len(upper_row):]
+    x_tap_left, x_tap_right = snap(min(f.left for f in pfets) - 1.0), snap(max(f.right for f in pfets) + 1.0)
+    box(top, NWELL, x_tap_left - 0.8, base_pfet - 1.3, x_tap_right + 0.8, top_pfet + 0.4)
+    for x in (x_tap_left, x_tap_right):
+        tap_bar(top, x, base_pfet - 0.6, x, top_pfet - 0.6, implant=NSDM)
+        channels["p"].connect("vdd", db.DBox(x - 0.2, base_pfet - 0.6, x + 0.2, top_pfet - 0.6))
+    tap_bar(top, x_tap_left + 0.2, base_pfet - 0.6, x_tap_right - 0.2, base_pfet - 0.6, implant=NSDM, metal=False)
+
+    # guard ring, ptap bars beside the nfet gates on li into its sides, vss tracks and shields tied to both sides
+    spans = [span for channel in channels.values() for span in channel.span.values()]
+    x_left = snap(min([f.left for f in fingers] + [low for low, _ in spans] + [x_tap_left - 0.8]) - 2.0)
+    x_right = snap(max([f.right for f in fingers] + [high for _, high in spans] + [x_tap_right + 0.8]) + 2.0)
+    y_bottom = snap((channels["g1"].last if lower_row else 0.0) - 1.4)
+    y_top = snap(channels["p"].last + 1.4)
+    guard_ring(top, x_left, y_bottom, x_right, y_top)
+    if lower_row:
+        tap_bar(top, x_left, -0.6, x_right, -0.6, metal=False, inset=1.0)
+    tap_bar(top, x_left, base_upper + 0.6, x_right, base_upper + 0.6, metal=False, inset=1.0)
+    for channel in channels.values():
+        for net in list(channel.y):
+            if net == "vss" or net.startswith("shield"):
+                for x in (x_left, x_right):
+                    channel.via(net, x)
+    label(top, MET1_LABEL, x_left, (y_bottom + y_top) / 2, "vss")
+    return channels
+
+# rodwell_comparator
+
+def comparator_cell(kind, w, l):
+    return f"comparator_{kind}_w{w:g}_l{l:g}".replace(".", "p")
+
+
+# name: (kit device, w, l, drain, gate, source), as in the schematic
+COMPARATOR_DEVICES = {
+    "xm1": ("nfet_01v8", 1, 0.3, "clkb", "clk", "vss"),
+    "xm2": ("pfet_01v8", 2, 0.3, "clkb", "clk", "vdd"),
+    "xm3": ("nfet_01v8", 1, 0.3, "clkd", "clkb", "vss"),
+    "xm4": ("pfet_01v8", 2, 0.3, "clkd", "clkb", "vdd"),
+    "xm5": ("nfet_01v8", 1, 0.3, "enb", "en", "vss"),
+    "xm6": ("pfet_01v8", 2, 0.3, "enb", "en", "vdd"),
+    "xm7": ("nfet_01v8", 1, 0.3, "enable", "enb", "vss"),
+    "xm8": ("pfet_01v8", 2, 0.3, "enable", "enb", "vdd"),
+    "xm9": ("nfet_01v8", 2, 0.3, "gateb", "clkd", "gate1"),
+    "xm10": ("nfet_01v8", 2, 0.3, "gate1", "enable", "vss"),
+    "xm11": ("pfet_01v8", 2, 0.3, "gateb", "clkd", "vdd"),
+    "xm12": ("pfet_01v8", 2, 0.3, "gateb", "enable", "vdd"),
+    "xm13": ("nfet_01v8", 2, 0.3, "latch", "gateb", "vss"),
+    "xm14": ("pfet_01v8", 4, 0.3, "latch", "gateb", "vdd"),
+    "xm15": ("nfet_01v8", 0.42, 4, "tail", "latch", "vss"),
+    "xm16a": ("nfet_01v8_lvt", 7.5, 2, "drainp", "inp", "tail"),
+    "xm16b": ("nfet_01v8_lvt", 7.5, 2, "drainp", "inp", "tail"),
+    "xm17a": ("nfet_01v8_lvt", 7.5, 2, "drainn", "inn", "tail"),
+    "xm17b": ("nfet_01v8_lvt", 7.5, 2, "drainn", "inn", "tail"),
+    "xm18": ("nfet_01v8", 2, 1, "outn", "outp", "drainp"),
+    "xm19": ("nfet_01v8", 2, 1, "outp", "outn", "drainn"),
+    "xm20": ("pfet_01v8", 2, 1, "outn", "outp", "vdd"),
+    "xm21": ("pfet_01v8", 2, 1, "outp", "outn", "vdd"),
+    "xm22": ("pfet_01v8", 1, 0.3, "drainp", "latch", "vdd"),
+    "xm23": ("pfet_01v8", 1, 0.3, "drainn", "latch", "vdd"),
+    "xm24": ("pfet_01v8", 1, 0.3, "outn", "latch", "vdd"),
+    "xm25": ("pfet_01v8", 1, 0.3, "outp", "latch", "vdd"),
+    "xm26": ("nfet_01v8", 1, 0.3, "winp", "outn", "vss"),
+    "xm27": ("pfet_01v8", 2, 0.3, "winp", "outn", "vdd"),
+    "xm28": ("nfet_01v8", 1, 0.3, "winn", "outp", "vss"),
+    "xm29": ("pfet_01v8", 2, 0.3, "winn", "outp", "vdd"),
+    "xm30": ("nfet_01v8", 1, 0.3, "hold", "winn", "vss"),
+    "xm31": ("nfet_01v8", 1, 0.3, "hold", "holdb", "vss"),
+    "xm32": ("nfet_01v8", 1, 0.3, "hold", "enb", "vss"),
+    "xm33": ("pfet_01v8", 3, 0.3, "hold1", "winn", "vdd"),
+    "xm34": ("pfet_01v8", 3, 0.3, "hold2", "holdb", "hold1"),
+    "xm35": ("pfet_01v8", 3, 0.3, "hold", "enb", "hold2"),
+    "xm36": ("nfet_01v8", 1, 0.3, "holdb", "winp", "vss"),
+    "xm37": ("nfet_01v8", 1, 0.3, "holdb", "hold", "vss"),
+    "xm38": ("pfet_01v8", 2, 0.3, "holdb3", "winp", "vdd"),
+    "xm39": ("pfet_01v8", 2, 0.3, "holdb", "hold", "holdb3"),
+    "xm40": ("nfet_01v8", 1, 0.3, "out", "holdb", "vss"),
+    "xm41": ("pfet_01v8", 2, 0.3, "out", "holdb", "vdd"),
+}
+COMPARATOR_DUMMY = ("nfet_01v8_lvt", 7.5, 2, "vss", "vss", "vss")
+
+
+def comparator(layout, cells):
+    top = layout.create_cell("rodwell_comparator")
+    devices = {name: (comparator_cell(*spec[:3]), *spec[3:]) for name, spec in COMPARATOR_DEVICES.items()}
+    for index in range(1, 5):
+        devices[f"dummy{index}"] = (comparator_cell(*COMPARATOR_DUMMY[:3]), *COMPARATOR_DUMMY[3:])
+
+    # input pair as a cross-coupled quad with a dummy at each end of both rows, the latch mirrored about x = 0,
+    # and the decision buffers at the ends, so that outp and outn see the same devices and wires
+    lower = symmetric_row(cells, devices, ["xm18", "dummy1", "xm16a"], ["xm17a", "dummy2", "xm19"])
+    upper = symmetric_row(cells, devices, ["dummy3", "xm17b"], ["xm16b", "dummy4"])
+    pfets = symmetric_row(cells, devices, ["xm24", "xm22", "xm20"], ["xm21", "xm23", "xm25"])
+    x_decision = max(x + cells[devices[name][0]].dbbox().width() for name, x, _ in upper + pfets) + 2.0
+    upper = ([("xm26", -x_decision - cells[devices["xm26"][0]].dbbox().width(), False)] + upper +
+             [("xm28", x_decision, True)])
+    pfets = ([("xm27", -x_decision - cells[devices["xm27"][0]].dbbox().width(), False)] + pfets +
+             [("xm29", x_decision, True)])
+
+    # logic to the right: tail, clock and enable buffers, nor latch, output buffer
+    x_logic = x_decision + cells[devices["xm28"][0]].dbbox().width() + 4.0
+    upper += row_from(cells, devices, ["xm15", "xm13", "xm9", "xm10", "xm3", "xm1", "xm7", "xm5", "xm32", "xm30",
+                                       "xm31", "xm37", "xm36", "xm40"], x_logic)
+    pfets += row_from(cells, devices, ["xm14", "xm11", "xm12", "xm4", "xm2", "xm8", "xm6", "xm35", "xm34", "xm33",
+                                       "xm39", "xm38", "xm41"], x_logic)
+
+    # tracks from each row outwards; the pair's drains and the latch nodes cross the centre line on neighbouring
+    # tracks between the same kind of neighbour
+    orders = {
+        "g1": [("outp", "outn"), ("inp", "inn"), "vss"],
+        "sd1": ["vss", ("outn", "outp"), ("drainp", "drainn"), "tail"],
+        "sd2": ["vss", "tail", ("winp", "winn"), "shield_sd", "drainn", "drainp", "shield_drain"],
+        "g2": ["vss", "inp", "inn", "shield_g2", ("outn", "outp")],
+        "g3": ["latch", "shield_g3", "outp", "outn", "shield_outputs"],
+        "p": [("outn", "outp"), ("drainp", "drainn"), ("winp", "winn"), "vdd"],
+    }
+    x_winp = -x_decision - cells[devices["xm26"][0]].dbbox().width() - 1.0
+    risers = [("tail", 0.0, ["sd1", "sd2"]), ("inp", -0.8, ["g1", "g2"]), ("inn", 0.8, ["g1", "g2"]),
+              ("outp", -1.6, ["g1", "g3"]), ("outn", 1.6, ["g1", "g3"]),
+              ("outn", -2.4, ["sd1", "g2", "g3", "p"]), ("outp", 2.4, ["sd1", "g2", "g3", "p"]),
+              ("drainp", -3.2, ["sd1", "sd2", "p"]), ("drainn", 3.2, ["sd1", "sd2", "p"]),
+              ("winp", x_winp, ["sd2", "g2", "g3", "p"]), ("winn", -x_winp, ["sd2", "g2", "g3", "p"])]
+    channels = draw_rows(top, cells, devices, (lower, upper, pfets), orders, risers, x_logic)
+
+    # ports
+    for net, name in (("inp", "g2"), ("inn", "g2"), ("clk", "g2"), ("en", "g3"), ("out", "p"), ("vdd", "p")):
+        channel = channels[name]
+        label(top, MET2_LABEL, channel.span[net][1], channel.y[net], net)
+    for channel in channels.values():
+        channel.draw()
+    return top
+
+
+# rodwell_startup
+
+def startup_cell(kind, w, l):
+    return f"startup_{kind}_w{w:g}_l{l:g}".replace(".", "p")
+
+
+STARTUP_DEVICES = {
+    "xsense": ("nfet_01v8", 1, 4, "isense", "isense", "vss"),
+    "xcompare": ("nfet_01v8", 1, 4, "kick", "isense", "vss"),
+    "xpull0": ("pfet_01v8", 0.42, 20, "kick", "vss", "pull0"),
+    "xpull1": ("pfet_01v8", 0.42, 20, "pull0", "vss", "pull1"),
+    "xpull2": ("pfet_01v8", 0.42, 20, "pull1", "vss", "pull2"),
+    "xpull3": ("pfet_01v8", 0.42, 20, "pull2", "vss", "vdd"),
+    "xkick": ("nfet_01v8", 0.42, 1, "pgate", "kick", "vss"),
+    "dummy1": ("nfet_01v8", 1, 4, "vss", "vss", "vss"),
+    "dummy2": ("nfet_01v8", 1, 4, "vss", "vss", "vss"),
+}
+
+
+def startup(layout, cells):
+    top = layout.create_cell("rodwell_startup")
+    devices = {name: (startup_cell(*spec[:3]), *spec[3:]) for name, spec in STARTUP_DEVICES.items()}
+
+    # sense pair between dummies, the pgate pull-down apart, the pull-up stack in the nwell above
+    upper = row_from(cells, devices, ["dummy1", "xsense", "xcompare", "dummy2"], 0.0)
+    upper += row_from(cells, devices, ["xkick"], upper[-1][1] + cells[devices["dummy2"][0]].dbbox().width() + 3.0)
+    pfets = row_from(cells, devices, ["xpull0", "xpull1", "xpull2", "xpull3"], 0.0)
+    orders = {"sd2": ["vss", "isense", "kick", "pgate"], "g2": ["vss", "isense", "kick"], "g3": ["vss"],
+              "p": ["kick", "pull0", "pull1", "pull2", "vdd"]}
+    channels = draw_rows(top, cells, devices, ([], upper, pfets), orders, [], 0.0)
+
+    # ports
+    for net, name in (("pgate", "sd2"), ("isense", "g2"), ("vdd", "p")):
+        channel = channels[name]
+        label(top, MET2_LABEL, channel.span[net][1], channel.y[net], net)
+    for channel in channels.values():
+        channel.draw()
+    return top
+
+
 def png(path, output, width, height):
     import klayout.lay as lay
     view = lay.LayoutView()
@@ -701,12 +1008,17 @@ def main():
         devices[device_cell(kind, w, l)] = (kind, dict(w=w, l=l, **cascode_fet))
     devices["cascode_mim_bias"] = ("cap_mim_m3_1", dict(w=30, l=30, nx=2))
     devices["cascode_mim_rail"] = ("cap_mim_m3_1", dict(w=22, l=22))
+    for kind, w, l, *_ in list(COMPARATOR_DEVICES.values()) + [COMPARATOR_DUMMY]:
+        devices[comparator_cell(kind, w, l)] = (kind, dict(w=w, l=l, **cascode_fet))
+    for kind, w, l, *_ in STARTUP_DEVICES.values():
+        devices[startup_cell(kind, w, l)] = (kind, dict(w=w, l=l, **cascode_fet))
     paths = generate(devices, BUILD / "devices")
 
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {name: import_cell(layout, path) for name, path in paths.items()}
-    for block, size in ((mirror, (900, 900)), (cascode, (1200, 700))):
+    for block, size in ((mirror, (900, 900)), (cascode, (1200, 700)), (comparator, (1000, 500)),
+                        (startup, (800, 500))):
         cell = block(layout, cells)
         output = BUILD / f"{cell.name}.gds"
         save = db.SaveLayoutOptions()
