@@ -15,7 +15,7 @@ NWELL, TAP, LICON, LI, MCON = (64, 20), (65, 44), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
 VIA3, MET4 = (70, 44), (71, 20)
 NSDM, PSDM, MET1_RES = (93, 44), (94, 20), (68, 13)
-MET1_LABEL, MET2_LABEL = (68, 5), (69, 5)
+MET1_LABEL, MET2_LABEL, MET4_LABEL = (68, 5), (69, 5), (71, 5)
 
 
 # kit device cells from magic
@@ -729,10 +729,11 @@ def snap(value):
     return math.ceil(round(value / 0.01, 6)) * 0.01
 
 
-def draw_rows(top, cells, devices, rows, orders, risers, x_free):
+def draw_rows(top, cells, devices, rows, orders, risers, x_free, ports):
     """devices: name to (cell, drain, gate, source); rows: lower, upper and pfet rows of (name, x, mirror);
     orders: each channel's tracks from the bottom up, a pair in a tuple sharing one track split at the centre;
-    risers: (net, x, channels) drawn as given, every other net met in two channels gets one at or right of x_free"""
+    risers: (net, x, channels) drawn as given, every other net met in two channels gets one at or right of x_free;
+    ports: (net, channel, side) whose track runs out to the left or right edge"""
     lower_row, upper_row, pfet_row = rows
     sides = (("g1", "sd1"), ("g2", "sd2"), ("g3", "p"))
     channel_of = {"g1": set(), "sd1": set(), "sd2": set(), "g2": set(), "g3": set(), "p": set()}
@@ -832,8 +833,32 @@ def draw_rows(top, cells, devices, rows, orders, risers, x_free):
             if net == "vss" or net.startswith("shield"):
                 for x in (x_left, x_right):
                     channel.via(net, x)
-    label(top, MET1_LABEL, x_left, (y_bottom + y_top) / 2, "vss")
-    return channels
+
+    # signal ports: each one's own track runs out to the block's edge on met2, where no other met2 shares its y
+    edges = {"left": snap(x_left - 0.6), "right": snap(x_right + 0.6)}
+    for net, name, side in ports:
+        inward = 1 if side == "left" else -1
+        channels[name].extend(net, edges[side] + inward * 0.16)
+        label(top, MET2_LABEL, edges[side] + inward * 0.1, channels[name].y[net], net)
+
+    # supply straps on met4 across the whole width, vss over the bottom of the ring and vdd over its top
+    strap = 2.0
+    box(top, MET4, edges["left"], y_bottom - 0.6, edges["right"], y_bottom - 0.6 + strap)
+    count = max(2, round((x_right - x_left) / 8.0) + 1)
+    for index in range(count):
+        via_stack(top, snap(x_left + 1.0 + index * (x_right - x_left - 2.0) / (count - 1)), y_bottom, MET4)
+    label(top, MET4_LABEL, edges["left"] + 0.1, y_bottom - 0.6 + strap / 2, "vss")
+
+    y_vdd, y_strap = channels["p"].y["vdd"], y_top + 0.6 - strap
+    box(top, MET4, edges["left"], y_strap, edges["right"], y_top + 0.6)
+    for x in (x_left + 1.0, x_right - 1.0):
+        channels["p"].extend("vdd", x)
+        via3(top, x, y_vdd)
+        box(top, MET4, x - 0.5, y_vdd - 0.25, x + 0.5, y_strap + 0.5)
+    label(top, MET4_LABEL, edges["left"] + 0.1, y_top + 0.6 - strap / 2, "vdd")
+
+    for channel in channels.values():
+        channel.draw()
 
 # rodwell_comparator
 
@@ -930,14 +955,11 @@ def comparator(layout, cells):
               ("outn", -2.4, ["sd1", "g2", "g3", "p"]), ("outp", 2.4, ["sd1", "g2", "g3", "p"]),
               ("drainp", -3.2, ["sd1", "sd2", "p"]), ("drainn", 3.2, ["sd1", "sd2", "p"]),
               ("winp", x_winp, ["sd2", "g2", "g3", "p"]), ("winn", -x_winp, ["sd2", "g2", "g3", "p"])]
-    channels = draw_rows(top, cells, devices, (lower, upper, pfets), orders, risers, x_logic)
 
-    # ports
-    for net, name in (("inp", "g2"), ("inn", "g2"), ("clk", "g2"), ("en", "g3"), ("out", "p"), ("vdd", "p")):
-        channel = channels[name]
-        label(top, MET2_LABEL, channel.span[net][1], channel.y[net], net)
-    for channel in channels.values():
-        channel.draw()
+    # the inputs leave on the analog side, clock, enable and output on the logic side
+    ports = [("inp", "g2", "left"), ("inn", "g2", "left"), ("clk", "g2", "right"), ("en", "g2", "right"),
+             ("out", "p", "right")]
+    draw_rows(top, cells, devices, (lower, upper, pfets), orders, risers, x_logic, ports)
     return top
 
 
@@ -970,14 +992,8 @@ def startup(layout, cells):
     pfets = row_from(cells, devices, ["xpull0", "xpull1", "xpull2", "xpull3"], 0.0)
     orders = {"sd2": ["vss", "isense", "kick", "pgate"], "g2": ["vss", "isense", "kick"], "g3": ["vss"],
               "p": ["kick", "pull0", "pull1", "pull2", "vdd"]}
-    channels = draw_rows(top, cells, devices, ([], upper, pfets), orders, [], 0.0)
-
-    # ports
-    for net, name in (("pgate", "sd2"), ("isense", "g2"), ("vdd", "p")):
-        channel = channels[name]
-        label(top, MET2_LABEL, channel.span[net][1], channel.y[net], net)
-    for channel in channels.values():
-        channel.draw()
+    ports = [("isense", "g2", "left"), ("pgate", "sd2", "right")]
+    draw_rows(top, cells, devices, ([], upper, pfets), orders, [], 0.0, ports)
     return top
 
 
