@@ -14,11 +14,19 @@ vmeter pgatelevel pgate 0
 
 .control
 set num_threads=1
-save i(vmeter)
+save i(vmeter) isense vdd
 
 * pgate swept over its working range, from 1 V to 0.3 V below vdd, the largest current read
 dc vlevel -1.0 -0.3 0.05
-let pulldown_na = vecmax(i(vmeter)) * 1e9
-print pulldown_na
+
+* a sense pin that does not take the 1 uA well inside the supply is a broken circuit
+let sense_ok = vecmax(v(isense)) lt vecmin(v(vdd)) - 0.1 and vecmin(v(isense)) gt 0.1
+if sense_ok
+  let pulldown_na = vecmax(i(vmeter)) * 1e9
+  print pulldown_na
+else
+  let sense_v = vecmax(v(isense))
+  echo "error: isense at $&sense_v V with 1 uA in"
+end
 .endc
 .end
