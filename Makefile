@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 PYTHON ?= /usr/bin/python3
 # the kit's klayout module lives in this interpreter
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := rodwell_mirror rodwell_cascode
+DRAWN := rodwell_mirror rodwell_cascode rodwell_source
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_mos_low_res slow_mos_low_res_hot \
              fast_mos_high_res fast_mos_high_res_cold
 

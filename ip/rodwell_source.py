@@ -82,11 +82,5 @@ for k, o in enumerate(OUTPUTS):
             + (" $ 1 ua at 1.11 v of vsg at slow, -40 c" if first else ""))
 
 out("")
-out("* wire loads until drawn")
-for net, cap in (("pref", "20f"), ("pbias", "20f"), ("iout_a", "10f"), ("iout_b", "10f"), ("iout_c", "10f"),
-                 ("iout_d", "10f"), ("range", "3f"), ("source0", "3f"), ("source1", "3f"), ("source2", "3f"),
-                 ("source3", "3f")):
-    out(f"cw{net} {net} vss {cap}")
-out("")
 out(".ends rodwell_source")
 Path(__file__).with_suffix(".spice").write_text("\n".join(lines) + "\n")

@@ -466,7 +466,7 @@ def cascode(layout, cells):
         x = x_tap + 1.6
         group_end[group] = x
         x += 8.0
-    y_row_top = max(device.top for device in placed.values())
+    y_row_top = round(max(device.top for device in placed.values()), 2)
 
     # nwells of the pfets, each tied to vdd by an ntap bar, with an ntap bar under its pfets
     well_taps = []
@@ -674,6 +674,291 @@ def cascode(layout, cells):
     return top
 
 
+# rodwell_source
+
+UNIT_PITCH = 7.0
+SOURCE_OUTPUTS = "abcd"
+SOURCE_REFERENCE = ["r1", "r2", "r3", "r4"]
+SOURCE_FINGERS = [f"{output}{finger}" for output in SOURCE_OUTPUTS for finger in range(1, 6)]
+
+
+class RowDevice:
+    """a mosfet with its left edge at x and the bottom of its gate pads at y, the pads bridged on met1"""
+
+    def __init__(self, top, cell, x, y):
+        layout = top.layout()
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*MET1))).merged()
+        pieces = [piece.bbox().to_dtype(layout.dbu) for piece in region.each()]
+        floor = min(piece.bottom for piece in pieces)
+        shift = db.DVector(x - cell.dbbox().left, y - floor)
+        pads = [piece.moved(shift) for piece in pieces if piece.bottom - floor < 0.05]
+        self.stripes = sorted((piece.moved(shift) for piece in pieces if piece.bottom - floor >= 0.05),
+                              key=lambda piece: piece.left)
+        self.gate = db.DBox(min(pad.left for pad in pads), min(pad.bottom for pad in pads),
+                            max(pad.right for pad in pads), max(pad.top for pad in pads))
+        if len(pads) > 1:
+            box(top, MET1, self.gate.left, self.gate.bottom, self.gate.right, self.gate.top)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(shift)))
+        outline = cell.dbbox().moved(shift)
+        self.right, self.top = outline.right, outline.top
+
+
+def source_row_devices():
+    """cascodes, switches and bias diode in the nwell, then the logic: (name, cell, drain, gate, source)"""
+    pmos = [("xmb", "source_diode", "pbias", "pbias", "xb")]
+    pmos += [(f"xc{unit}", "source_cascode", "pref", "pbias", f"u{unit}") for unit in SOURCE_REFERENCE]
+    for index, output in enumerate(SOURCE_OUTPUTS):
+        for finger in range(1, 6):
+            name = f"{output}{finger}"
+            pin, dump = (f"s{index}b", f"s{index}on") if finger == 1 else (f"pin{output}", f"dump{output}")
+            pmos += [(f"xc{name}", "source_cascode", f"c{name}", "pbias", f"u{name}"),
+                     (f"xp{name}", "source_pin_switch", f"iout_{output}", pin, f"c{name}"),
+                     (f"xd{name}", "source_dump_switch", "vss", dump, f"c{name}")]
+    logic_p, logic_n = [], []
+    for index, line in enumerate(["source0", "source1", "source2", "source3", "range"]):
+        tag = "range" if line == "range" else f"s{index}"
+        logic_n += [(f"x{tag}inv1n", "source_inverter_n", f"{tag}b", line, "vss"),
+                    (f"x{tag}inv2n", "source_inverter_n", f"{tag}on", f"{tag}b", "vss")]
+        logic_p += [(f"x{tag}inv1p", "source_logic_p", f"{tag}b", line, "vdd"),
+                    (f"x{tag}inv2p", "source_logic_p", f"{tag}on", f"{tag}b", "vdd")]
+    for index, output in enumerate(SOURCE_OUTPUTS):
+        for kind, line in (("pin", f"s{index}on"), ("dump", f"s{index}b")):
+            gate = f"{kind}{output}"
+            logic_n += [(f"xg{gate}1", "source_nand_n", gate, line, f"{gate}m"),
+                        (f"xg{gate}2", "source_nand_n", f"{gate}m", "rangeon", "vss")]
+            logic_p += [(f"xg{gate}3", "source_logic_p", gate, line, "vdd"),
+                        (f"xg{gate}4", "source_logic_p", gate, "rangeon", "vdd")]
+    return pmos, logic_p, logic_n
+
+
+def source(layout, cells):
+    top = layout.create_cell("rodwell_source")
+    unit, strip = cells["source_unit"], cells["core_high_po"]
+    units = [name for name in ["r1", "r2", "r3", "r4"] + SOURCE_FINGERS if name in SOURCE_REFERENCE + SOURCE_FINGERS]
+
+    # unit array: each unit of two halves, one in each row at opposite sides of the centre, the reference
+    # in the middle and the outputs a, b left and c, d right in the first row
+    slots = [f"a{index}" for index in range(1, 6)] + [f"b{index}" for index in range(1, 6)] + ["r1", "r2", "r3", "r4"]
+    slots += [f"c{index}" for index in range(1, 6)] + [f"d{index}" for index in range(1, 6)]
+    row1 = ["dummy"] + [name if name in units else "dummy" for name in slots] + ["dummy"]
+    row2 = row1[::-1]
+
+    # strips: three of each unit on each side of the centre, mirrored
+    strips_half = (SOURCE_FINGERS + ["r1", "r2", "r3", "r4"]) * 3
+    strips_half = [name if name in units else "dummy" for name in strips_half]
+    strips = ["dummy"] + strips_half + strips_half[::-1] + ["dummy"]
+    bias_strips = ["dummy"] + [f"b{index}" for index in range(1, 8)] + ["dummy"]
+
+    pmos, logic_p, nmos = source_row_devices()
+    devices = pmos + logic_p + nmos
+    gate_nets = {gate for _, _, _, gate, _ in devices}
+    drain_nets = {net for _, _, drain, _, source in devices for net in (drain, source)}
+
+    # x plan: u columns inside the nwell ring on the left, the array, the row of cascodes and logic above it
+    x_ring_left, x_well_left = 0.0, 3.0
+    x_unit_columns = [x_well_left + 2.0 + index for index in range(len(units))]
+    x_array = x_unit_columns[-1] + 4.0 + unit.dbbox().width() / 2
+    x_centre = x_array + (len(row1) - 1) / 2 * UNIT_PITCH + UNIT_PITCH / 4
+    x_strips = x_ring_left + 8.0
+    x_bias_strips = x_strips + len(strips) * HIGH_PO_PITCH + 3.0
+
+    # y plan, bottom up: strips with their tracks, the ring's bottom bar, row 1, unit tracks, row 2, gate tracks,
+    # the device row and its tracks
+    lower_strip_nets = ["vss", "xb"] + [f"s{name}_{step}" for name in units for step in (1, 3, 5)]
+    upper_strip_nets = ["vss", "vdd"] + [f"s{name}" for name in units]
+    upper_strip_nets += [f"s{name}_{step}" for name in units for step in (2, 4)]
+    middle_nets = ["vdd"] + [f"s{name}" for name in units] + [f"u{name}" for name in units]
+    inputs = ["source0", "source1", "source2", "source3", "range"]
+    lower_row_nets = ["pbias", "shield_gates"] + sorted(gate_nets - {"pbias"} - set(inputs))
+    lower_row_nets += ["shield_inputs"] + inputs
+    quiet = ["vss", "vdd", "pref", "pbias", "xb"] + [f"u{name}" for name in units]
+    steered = [f"c{name}" for name in SOURCE_FINGERS] + [f"iout_{output}" for output in SOURCE_OUTPUTS]
+    upper_row_nets = quiet + ["shield_steered"] + steered + ["shield_logic"]
+    upper_row_nets += sorted(drain_nets - set(quiet) - set(steered))
+    shields = ["shield_gates", "shield_inputs", "shield_steered", "shield_logic"]
+
+    lower_strips = Channel(top, lower_strip_nets[::-1], 1.2)
+    y_strips = lower_strips.last + 43.2
+    upper_strips = Channel(top, upper_strip_nets, y_strips + 43.0)
+    unit_box = unit.dbbox()
+    unit_pins = sorted((piece.bbox().to_dtype(layout.dbu) for piece in
+                        db.Region(unit.begin_shapes_rec(layout.layer(*MET1))).merged().each()), key=lambda p: p.bottom)
+    unit_pad, unit_stripes = unit_pins[0], unit_pins[1:]
+    stripe_top = max(piece.top for piece in unit_stripes)
+    y_well_bottom = round(upper_strips.last + 2.0, 2)
+    y_row1 = y_well_bottom - unit_box.bottom + 0.6
+    middle = Channel(top, middle_nets, y_row1 + stripe_top + 1.4)
+    y_row2 = middle.last + 1.4 + stripe_top
+    y_row2_tap = round(y_row2 - unit_box.bottom + 0.6, 2)
+    y_devices = round(y_row2_tap + 1.2 + 0.8 + 0.6 * (len(lower_row_nets) - 1), 2)
+    lower_row = Channel(top, lower_row_nets, y_devices - 0.8, pitch=-0.6)
+
+    # device row
+    placed = {}
+    x = x_well_left + 2.0
+    for name, cell, *nets in pmos:
+        placed[name] = RowDevice(top, cells[cell], x, y_devices)
+        x = placed[name].right + 0.6
+    x_risers = x
+    x += 0.6 * 20 + 1.0
+    for name, cell, *nets in logic_p:
+        placed[name] = RowDevice(top, cells[cell], x, y_devices)
+        x = placed[name].right + 0.6
+    x_pmos_end = x
+    x_well_right = round(max(x_pmos_end, x_array + len(row1) * UNIT_PITCH) + 1.5, 2)
+    x = x_well_right + 2.5
+    for name, cell, *nets in nmos:
+        placed[name] = RowDevice(top, cells[cell], x, y_devices)
+        x = placed[name].right + 0.6
+    x_nmos_end = x
+    y_row_top = round(max(device.top for device in placed.values()), 2)
+    upper_row = Channel(top, upper_row_nets, y_row_top + 0.8)
+    y_well_top = round(upper_row.last + 1.2, 2)
+
+    x_columns = round(x_array + len(row1) * UNIT_PITCH + 1.0, 2)
+    x_ring_right = round(max(x_nmos_end, x_bias_strips + len(bias_strips) * HIGH_PO_PITCH, x_columns + len(units) + 2.0)
+                         + 2.0, 2)
+    y_ring_top = y_well_top + 3.0
+
+    # unit rows: source left, drain right, gate rail on the side away from the tracks
+    for row, y, flip in ((row1, y_row1, False), (row2, y_row2, True)):
+        sign = -1 if flip else 1
+        x_row = x_array + (UNIT_PITCH / 2 if flip else 0)
+        gates = []
+        for index, name in enumerate(row):
+            xs = x_row + index * UNIT_PITCH
+            transform = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(xs, y))
+            top.insert(db.DCellInstArray(unit.cell_index(), transform))
+            left, right = (transform * stripe for stripe in sorted(unit_stripes, key=lambda p: p.left))
+            end = y + sign * (stripe_top - 0.1)
+            if name == "dummy":
+                # gate, source and drain shorted on met1 and tied to vdd
+                stripe_bottom = min(stripe.bottom for stripe in unit_stripes)
+                box(top, MET1, left.left, y + sign * unit_pad.bottom, right.right, y + sign * (stripe_bottom + 0.3))
+                middle.drop("vdd", left.center().x, end, 0.23)
+                middle.drop("vdd", right.center().x, end, 0.23)
+            else:
+                middle.drop(f"s{name}", left.center().x, end, 0.23)
+                middle.drop(f"u{name}", right.center().x, end, 0.23)
+                gates.append(transform * unit_pad)
+        box(top, MET1, gates[0].left, gates[0].bottom, gates[-1].right, gates[0].top)
+
+        # ntap between the units, since the bar at the gate end alone leaves a 30 um unit beyond latch-up reach
+        y_tap = y_row2_tap if flip else y_well_bottom
+        for index in range(len(row) + 1):
+            x_tap = x_row + (index - 0.5) * UNIT_PITCH
+            tap_bar(top, x_tap, y_tap, x_tap, round(y + sign * stripe_top, 2), implant=NSDM, metal=False, inset=0.5)
+    tap_bar(top, x_well_left, y_row2_tap, x_well_right, y_row2_tap, implant=NSDM, metal=False, inset=1.0)
+
+    # pref: both gate rails on one met3 column at the centre, up to the cascode drains' track
+    y_rail1 = y_row1 + unit_pad.center().y
+    y_rail2 = y_row2 - unit_pad.center().y
+    for y in (y_rail1, y_rail2):
+        via1(top, x_centre, y)
+        via2(top, x_centre, y)
+    via2(top, x_centre, upper_row.y["pref"])
+    upper_row.extend("pref", x_centre)
+    box(top, MET3, x_centre - 0.2, y_rail1, x_centre + 0.2, upper_row.y["pref"])
+
+    # device row terminals: drains and sources up, gates down
+    for name, cell, drain, gate, source in devices:
+        device = placed[name]
+        stripes = device.stripes
+        for index, stripe in enumerate(stripes):
+            upper_row.connect(drain if index % 2 else source, stripe)
+        lower_row.connect(gate, device.gate)
+
+    # nets on both sides of the row joined by met1 risers in the gap before the logic
+    for net in lower_row_nets:
+        if net in upper_row.y and net not in shields:
+            lower_row.via(net, x_risers)
+            upper_row.drop(net, x_risers, lower_row.y[net] - 0.16, 0.26)
+            x_risers += 0.6
+
+    # ntap under the device row and over it, since the cascodes are 20 um tall, and ptap under the logic nfets
+    tap_bar(top, x_well_left, y_devices - 0.6, x_well_right, y_devices - 0.6, implant=NSDM, metal=False, inset=0.6)
+    tap_bar(top, x_well_left, y_row_top + 0.4, x_well_right, y_row_top + 0.4, implant=NSDM, metal=False, inset=0.6)
+    tap_bar(top, x_well_right + 1.4, y_devices - 0.6, x_ring_right, y_devices - 0.6, metal=False, inset=0.6)
+
+    # strips, three of each unit on either side of the centre, joined through the tracks
+    chain = {}
+    for index, name in enumerate(strips):
+        x = x_strips + index * HIGH_PO_PITCH
+        top.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(db.DVector(x, y_strips))))
+        if name == "dummy":
+            upper_net, lower_net = "vss", "vss"
+        else:
+            order = chain[name] = chain.get(name, 0) + 1
+            nodes = [f"s{name}"] + [f"s{name}_{step}" for step in range(1, 6)] + ["vdd"]
+            if order % 2:
+                upper_net, lower_net = nodes[order - 1], nodes[order]
+            else:
+                upper_net, lower_net = nodes[order], nodes[order - 1]
+        upper_strips.drop(upper_net, x, y_strips + HIGH_PO_HEAD)
+        lower_strips.drop(lower_net, x, y_strips - HIGH_PO_HEAD)
+    box(top, PSDM, x_strips - 0.455, y_strips - 42.19, x_strips + (len(strips) - 1) * HIGH_PO_PITCH + 0.455,
+        y_strips + 42.19)
+
+    # cascode bias chain: seven strips in series by jumpers at alternate ends, vdd at the top of the first
+    for index, name in enumerate(bias_strips):
+        x = x_bias_strips + index * HIGH_PO_PITCH
+        top.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(db.DVector(x, y_strips))))
+        if name == "dummy":
+            upper_strips.drop("vss", x, y_strips + HIGH_PO_HEAD)
+            lower_strips.drop("vss", x, y_strips - HIGH_PO_HEAD)
+        elif index < 7:
+            y = y_strips + (HIGH_PO_HEAD if index % 2 == 0 else -HIGH_PO_HEAD) + (0.6 if index % 2 == 0 else -0.6)
+            box(top, MET1, x - 0.295, y - 0.3, x + HIGH_PO_PITCH + 0.295, y + 0.3)
+    upper_strips.drop("vdd", x_bias_strips + HIGH_PO_PITCH, y_strips + HIGH_PO_HEAD)
+    lower_strips.drop("xb", x_bias_strips + 7 * HIGH_PO_PITCH, y_strips - HIGH_PO_HEAD)
+    box(top, PSDM, x_bias_strips - 0.455, y_strips - 42.19,
+        x_bias_strips + (len(bias_strips) - 1) * HIGH_PO_PITCH + 0.455, y_strips + 42.19)
+
+    # met3 columns between the track groups
+    def column(net, x, *channels):
+        ys = [channel.y[net] for channel in channels]
+        for channel in channels:
+            channel.extend(net, x)
+            via2(top, x, channel.y[net])
+        box(top, MET3, x - 0.2, min(ys), x + 0.2, max(ys))
+
+    for name, x in zip(units, x_unit_columns):
+        column(f"u{name}", x, middle, upper_row)
+    for index, name in enumerate(units):
+        column(f"s{name}", x_columns + index, middle, upper_strips)
+    column("xb", x_columns + len(units) + 1.0, lower_strips, upper_row)
+    column("vdd", x_columns + len(units) + 2.0, upper_strips, middle)
+
+    # nwell with its ntap ring on vdd, guard ring on vss
+    box(top, NWELL, x_well_left - 0.7, y_well_bottom - 0.7, x_well_right + 0.7, y_well_top + 0.7)
+    tap_bar(top, x_well_left - 0.2, y_well_bottom, x_well_right + 0.2, y_well_bottom, implant=NSDM, metal=False)
+    tap_bar(top, x_well_left - 0.2, y_well_top, x_well_right + 0.2, y_well_top, implant=NSDM, metal=False)
+    tap_bar(top, x_well_left, y_well_bottom + 0.2, x_well_left, y_well_top - 0.2, implant=NSDM)
+    tap_bar(top, x_well_right, y_well_bottom + 0.2, x_well_right, y_well_top - 0.2, implant=NSDM)
+    for channel in (middle, upper_row):
+        channel.via("vdd", x_well_left)
+    guard_ring(top, x_ring_left, 0.0, x_ring_right, y_ring_top)
+    for channel in (lower_strips, upper_strips, upper_row):
+        for x in (x_ring_left, x_ring_right):
+            channel.via("vss", x)
+    for net in shields:
+        channel = upper_row if net in upper_row.y else lower_row
+        channel.via(net, x_ring_left)
+        channel.extend(net, x_nmos_end)
+
+    # ports
+    for net in ["pref", "pbias"] + [f"iout_{output}" for output in SOURCE_OUTPUTS]:
+        label(top, MET2_LABEL, upper_row.span[net][0], upper_row.y[net], net)
+    for net in inputs:
+        label(top, MET2_LABEL, lower_row.span[net][1], lower_row.y[net], net)
+    label(top, MET1_LABEL, x_well_left, (y_well_bottom + y_well_top) / 2, "vdd")
+    label(top, MET1_LABEL, x_ring_left, y_ring_top / 2, "vss")
+
+    for channel in (lower_strips, upper_strips, middle, lower_row, upper_row):
+        channel.draw()
+    return top
+
+
 def png(path, output, width, height):
     import klayout.lay as lay
     view = lay.LayoutView()
@@ -686,7 +971,7 @@ def png(path, output, width, height):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--png", action="store_true", help="also write doc/rodwell_mirror.png and rodwell_cascode.png")
+    parser.add_argument("--png", action="store_true", help="also write doc/rodwell_mirror.png, rodwell_cascode.png and rodwell_source.png")
     arguments = parser.parse_args()
 
     # the cascode devices have one gate contact, at the bottom, so that source and drain leave upwards
@@ -697,16 +982,28 @@ def main():
         "mirror_mim": ("cap_mim_m3_1", dict(w=30, l=30, nx=3, ny=2)),
         "core_high_po": ("res_high_po_0p69", dict(l=80, guard=0)),
     }
-    for kind, drain, gate, source, w, l in cascode_devices().values():
+    for kind, *_, w, l in cascode_devices().values():
         devices[device_cell(kind, w, l)] = (kind, dict(w=w, l=l, **cascode_fet))
     devices["cascode_mim_bias"] = ("cap_mim_m3_1", dict(w=30, l=30, nx=2))
     devices["cascode_mim_rail"] = ("cap_mim_m3_1", dict(w=22, l=22))
+    # the source units are two 30 um halves. the generators take w a finger, so the pin switch is two fingers
+    # of 4 um, and the cascodes two of 20 um, which keeps their diffusion within 15 um of an ntap
+    devices.update({
+        "source_unit": ("pfet_01v8_lvt", dict(w=30, l=5, **cascode_fet)),
+        "source_cascode": ("pfet_01v8_lvt", dict(w=20, l=1, **dict(cascode_fet, nf=2))),
+        "source_diode": ("pfet_01v8_lvt", dict(w=2, l=1, **cascode_fet)),
+        "source_pin_switch": ("pfet_01v8", dict(w=4, l=0.35, **dict(cascode_fet, nf=2))),
+        "source_dump_switch": ("pfet_01v8", dict(w=8, l=0.25, **cascode_fet)),
+        "source_logic_p": ("pfet_01v8", dict(w=0.84, l=0.3, **cascode_fet)),
+        "source_inverter_n": ("nfet_01v8", dict(w=0.42, l=0.3, **cascode_fet)),
+        "source_nand_n": ("nfet_01v8", dict(w=0.84, l=0.3, **cascode_fet)),
+    })
     paths = generate(devices, BUILD / "devices")
 
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {name: import_cell(layout, path) for name, path in paths.items()}
-    for block, size in ((mirror, (900, 900)), (cascode, (1200, 700))):
+    for block, size in ((mirror, (900, 900)), (cascode, (1200, 700)), (source, (800, 1000))):
         cell = block(layout, cells)
         output = BUILD / f"{cell.name}.gds"
         save = db.SaveLayoutOptions()
