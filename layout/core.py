@@ -734,7 +734,7 @@ def source_row_devices():
 def source(layout, cells):
     top = layout.create_cell("rodwell_source")
     unit, strip = cells["source_unit"], cells["core_high_po"]
-    units = [name for name in ["r1", "r2", "r3", "r4"] + SOURCE_FINGERS if name in SOURCE_REFERENCE + SOURCE_FINGERS]
+    units = SOURCE_REFERENCE + SOURCE_FINGERS
 
     # unit array: each unit of two halves, one in each row at opposite sides of the centre, the reference
     # in the middle and the outputs a, b left and c, d right in the first row
@@ -812,7 +812,9 @@ def source(layout, cells):
         x = placed[name].right + 0.6
     x_nmos_end = x
     y_row_top = round(max(device.top for device in placed.values()), 2)
-    upper_row = Channel(top, upper_row_nets, y_row_top + 0.8)
+    # the supplies are the block's power ports, so their tracks are wide
+    supplies = {"vss": 2.0, "vdd": 2.0}
+    upper_row = Channel(top, upper_row_nets, y_row_top + 0.65 + supplies["vss"] / 2, wide=supplies)
     y_well_top = round(upper_row.last + 1.2, 2)
 
     x_columns = round(x_array + len(row1) * UNIT_PITCH + 1.0, 2)
@@ -946,13 +948,17 @@ def source(layout, cells):
         channel.via(net, x_ring_left)
         channel.extend(net, x_nmos_end)
 
-    # ports
-    for net in ["pref", "pbias"] + [f"iout_{output}" for output in SOURCE_OUTPUTS]:
-        label(top, MET2_LABEL, upper_row.span[net][0], upper_row.y[net], net)
+    # ports: met2 tracks run out to the block's edge, the inputs on the right and the rest on the left, the
+    # supplies across the whole block
+    x_edge_left, x_edge_right = x_ring_left - 0.325, x_ring_right + 0.325
+    for net in ["vss", "vdd", "pref", "pbias"] + [f"iout_{output}" for output in SOURCE_OUTPUTS]:
+        upper_row.extend(net, x_edge_left + 0.16)
+        label(top, MET2_LABEL, x_edge_left + 0.16, upper_row.y[net], net)
+    for net in ["vss", "vdd"]:
+        upper_row.extend(net, x_edge_right - 0.16)
     for net in inputs:
-        label(top, MET2_LABEL, lower_row.span[net][1], lower_row.y[net], net)
-    label(top, MET1_LABEL, x_well_left, (y_well_bottom + y_well_top) / 2, "vdd")
-    label(top, MET1_LABEL, x_ring_left, y_ring_top / 2, "vss")
+        lower_row.extend(net, x_edge_right - 0.16)
+        label(top, MET2_LABEL, x_edge_right - 0.16, lower_row.y[net], net)
 
     for channel in (lower_strips, upper_strips, middle, lower_row, upper_row):
         channel.draw()
