@@ -21,7 +21,7 @@ build/rodwell_trim_tb.vvp: tb/rodwell_trim_tb.sv rtl/rodwell_trim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ -s tb $^
 
-# drawn core: gds of the mirror and cascode blocks
+# drawn blocks: gds of each cell in DRAWN
 layout: $(DRAWN:%=build/layout/%.gds)
 
 $(DRAWN:%=build/layout/%.gds) &: layout/core.py ip/rodwell_cascode.spice

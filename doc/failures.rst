@@ -308,3 +308,16 @@ Mode change: the cascode bias sagging under the steered gates
   1.16% at slow, 1.04% at fast, 0.80% at typical and 0.67% at
   fast_mos_high_res (``signoff sim signoff/rodwell_bias.toml modechange``
   at each corner). The figure of the whole run is in the datasheet.
+
+Switch lines side by side in the drawn source block
+  The first drawn rodwell_source raised mode_change_excursion at typical from
+  0.80% (source block as schematic) to 1.21%, as spikes of about 10 ns on
+  iout_b to iout_d when iout_a changed direction. Its switch lines ran in one
+  sorted group of tracks and risers, so each line of iout_a lay beside one of
+  the next output (s0on beside s1b 30 fF, pina beside pinb 18 fF, dumpa
+  beside dumpb 17 fF). An edge pulled the next output's held-off pin switch
+  gate on for a moment, and its finger kicked that pin. Grounding the
+  coupling capacitors in a probe of the extracted netlist gave 0.77%. The
+  lines of each output now form a group with a vss shield before it, and the
+  risers are spaced by group, which leaves at most 2.3 fF between two
+  outputs' lines and reads 0.77% at typical.

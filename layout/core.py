@@ -677,6 +677,7 @@ def cascode(layout, cells):
 # rodwell_source
 
 UNIT_PITCH = 7.0
+RISER_GAP = 2.4
 SOURCE_OUTPUTS = "abcd"
 SOURCE_REFERENCE = ["r1", "r2", "r3", "r4"]
 SOURCE_FINGERS = [f"{output}{finger}" for output in SOURCE_OUTPUTS for finger in range(1, 6)]
@@ -769,13 +770,29 @@ def source(layout, cells):
     upper_strip_nets += [f"s{name}_{step}" for name in units for step in (2, 4)]
     middle_nets = ["vdd"] + [f"s{name}" for name in units] + [f"u{name}" for name in units]
     inputs = ["source0", "source1", "source2", "source3", "range"]
-    lower_row_nets = ["pbias", "shield_gates"] + sorted(gate_nets - {"pbias"} - set(inputs))
-    lower_row_nets += ["shield_inputs"] + inputs
     quiet = ["vss", "vdd", "pref", "pbias", "xb"] + [f"u{name}" for name in units]
     steered = [f"c{name}" for name in SOURCE_FINGERS] + [f"iout_{output}" for output in SOURCE_OUTPUTS]
-    upper_row_nets = quiet + ["shield_steered"] + steered + ["shield_logic"]
-    upper_row_nets += sorted(drain_nets - set(quiet) - set(steered))
-    shields = ["shield_gates", "shield_inputs", "shield_steered", "shield_logic"]
+
+    # the switch lines of each output in a group of their own, with a vss shield before each group. a switch
+    # gate held off by a small inverter is pulled on for a moment by an edge coupled from another output's
+    # line, and its finger then kicks that output's pin.
+    line_groups = [[f"s{index}b", f"s{index}on", f"pin{output}", f"dump{output}", f"pin{output}m", f"dump{output}m"]
+                   for index, output in enumerate(SOURCE_OUTPUTS)]
+    line_groups += [["rangeb", "rangeon"]] + [[line] for line in inputs]
+
+    def grouped(nets, shield):
+        order = []
+        for number, group in enumerate(line_groups):
+            members = [net for net in group if net in nets]
+            if members:
+                order += [f"{shield}{number}"] + members
+        assert set(order) >= set(nets), set(nets) - set(order)
+        return order
+
+    lower_row_nets = ["pbias"] + grouped(gate_nets - {"pbias"}, "shield_gates")
+    upper_row_nets = quiet + ["shield_steered"] + steered + grouped(drain_nets - set(quiet) - set(steered), "shield_logic")
+    shields = [net for net in lower_row_nets + upper_row_nets if net.startswith("shield")]
+    riser_nets = [net for net in lower_row_nets if net in upper_row_nets and net not in shields]
 
     lower_strips = Channel(top, lower_strip_nets[::-1], 1.2)
     y_strips = lower_strips.last + 43.2
@@ -800,7 +817,7 @@ def source(layout, cells):
         placed[name] = RowDevice(top, cells[cell], x, y_devices)
         x = placed[name].right + 0.6
     x_risers = x
-    x += 0.6 * 20 + 1.0
+    x += 0.6 * len(riser_nets) + RISER_GAP * len(line_groups) + 1.0
     for name, cell, *nets in logic_p:
         placed[name] = RowDevice(top, cells[cell], x, y_devices)
         x = placed[name].right + 0.6
@@ -870,9 +887,11 @@ def source(layout, cells):
             upper_row.connect(drain if index % 2 else source, stripe)
         lower_row.connect(gate, device.gate)
 
-    # nets on both sides of the row joined by met1 risers in the gap before the logic
+    # nets on both sides of the row joined by met1 risers in the gap before the logic, spaced apart by group
     for net in lower_row_nets:
-        if net in upper_row.y and net not in shields:
+        if net in shields:
+            x_risers += RISER_GAP
+        elif net in riser_nets:
             lower_row.via(net, x_risers)
             upper_row.drop(net, x_risers, lower_row.y[net] - 0.16, 0.26)
             x_risers += 0.6
