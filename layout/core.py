@@ -739,14 +739,11 @@ def source(layout, cells):
 
     # unit array: each unit of two halves, one in each row at opposite sides of the centre, the reference
     # in the middle and the outputs a, b left and c, d right in the first row
-    slots = [f"a{index}" for index in range(1, 6)] + [f"b{index}" for index in range(1, 6)] + ["r1", "r2", "r3", "r4"]
-    slots += [f"c{index}" for index in range(1, 6)] + [f"d{index}" for index in range(1, 6)]
-    row1 = ["dummy"] + [name if name in units else "dummy" for name in slots] + ["dummy"]
+    row1 = ["dummy"] + SOURCE_FINGERS[:10] + SOURCE_REFERENCE + SOURCE_FINGERS[10:] + ["dummy"]
     row2 = row1[::-1]
 
     # strips: three of each unit on each side of the centre, mirrored
-    strips_half = (SOURCE_FINGERS + ["r1", "r2", "r3", "r4"]) * 3
-    strips_half = [name if name in units else "dummy" for name in strips_half]
+    strips_half = (SOURCE_FINGERS + SOURCE_REFERENCE) * 3
     strips = ["dummy"] + strips_half + strips_half[::-1] + ["dummy"]
     bias_strips = ["dummy"] + [f"b{index}" for index in range(1, 8)] + ["dummy"]
 
