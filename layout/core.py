@@ -787,7 +787,8 @@ def source(layout, cells):
         return order
 
     lower_row_nets = ["pbias"] + grouped(gate_nets - {"pbias"}, "shield_gates")
-    upper_row_nets = quiet + ["shield_steered"] + steered + grouped(drain_nets - set(quiet) - set(steered), "shield_logic")
+    upper_row_nets = quiet + ["shield_steered"] + steered
+    upper_row_nets += grouped(drain_nets - set(quiet) - set(steered), "shield_logic")
     shields = [net for net in lower_row_nets + upper_row_nets if net.startswith("shield")]
     riser_nets = [net for net in lower_row_nets if net in upper_row_nets and net not in shields]
 
@@ -993,7 +994,8 @@ def png(path, output, width, height):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--png", action="store_true", help="also write doc/rodwell_mirror.png, rodwell_cascode.png and rodwell_source.png")
+    parser.add_argument("--png", action="store_true",
+                        help="also write doc/rodwell_mirror.png, rodwell_cascode.png and rodwell_source.png")
     arguments = parser.parse_args()
 
     # the cascode devices have one gate contact, at the bottom, so that source and drain leave upwards
