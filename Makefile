@@ -7,7 +7,7 @@ DRAWN := rodwell_mirror rodwell_cascode rodwell_comparator rodwell_startup rodwe
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_mos_low_res slow_mos_low_res_hot \
              fast_mos_high_res fast_mos_high_res_cold
 
-.PHONY: all build layout pex sim trim crossings vbg-down rtl-test model-check logic flow datasheet test clean
+.PHONY: all build layout pex sim trim crossings schematic vbg-down rtl-test model-check logic flow datasheet test clean
 
 all: build layout
 
@@ -68,6 +68,13 @@ crossings: build layout
 	  signoff sim benches/crossings.toml trim drift line rout compliance startup loop supply comparator leakage modechange source mirror cascode \
 	    --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
 	done
+
+# every bench of the whole circuit on the schematic, at every corner without mismatch, recorded in
+# doc/schematic_values.csv for the datasheet's schematic column; outside CI
+BENCHES := trim drift line rout compliance startup loop supply comparator leakage modechange source
+schematic: build
+	signoff sim $(CONFIG) $(BENCHES) --schematic --samples 0 --out build/schematic
+	$(PYTHON) doc/datasheet.py --record-schematic build/schematic
 
 # the outputs while vbg is held at 0 V, at every corner, outside CI
 vbg-down: build layout

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import BUILD, MET1, MET2, MET3, MET4, MET1_LABEL, MET2_LABEL, MET4_LABEL, ROOT, VIA2, VIA3, box, label, \
+from core import BUILD, LI, MET1, MET2, MET3, MET4, MET1_LABEL, MET2_LABEL, MET4_LABEL, ROOT, VIA2, VIA3, box, label, \
     png, via1, via2
 
 MET3_LABEL, VIA4, MET5, MET5_LABEL = (70, 5), (71, 44), (72, 20), (72, 5)
@@ -33,8 +33,8 @@ EXITS = {
     "rodwell_cascode": {"left": ["ibias", "iout_a", "iout_b", "iout_c", "iout_d", "range", "sink0", "sink1",
                                  "sink2", "sink3"],
                         "right": ["pref", "pbias"]},
-    "rodwell_source": {"left": ["pref", "pbias", "iout_a", "iout_b", "iout_c", "iout_d", "range", "source0",
-                                "source1", "source2", "source3"]},
+    "rodwell_source": {"left": ["pref", "pbias", "iout_a", "iout_b", "iout_c", "iout_d"],
+                       "right": ["range", "source0", "source1", "source2", "source3"]},
 }
 
 # nets between blocks and to the pins, as (block, port)
@@ -175,24 +175,32 @@ class Macro:
         return point.y
 
     def power(self, block, net, y_band, band_layer):
-        """a met5 strap from a block's supply metal straight down to its ring band"""
+        """a block's supply down to its ring band: its own met3 rail carried straight down where the rail reaches
+        the block's lower edge, or else a met5 strap from a free site over its supply metal"""
         metal, point = block.port(net)
         piece = block.piece(net)
+        bounds = piece.bbox().to_dtype(self.layout.dbu)
+        if metal == MET3 and bounds.height() > bounds.width() and bounds.bottom <= block.box.bottom + 1.0:
+            self.power_x.append((bounds.left, bounds.right, MET3))
+            box(self.cell, MET3, bounds.left, y_band, bounds.right, bounds.bottom + 0.5)
+            stack(self.cell, bounds.center().x, y_band, band_layer, MET3)
+            return
         site = None
         for candidate in self.sites(piece):
             # met5 straps of every block run down to the bands side by side, so no two may share a column
-            if any(abs(candidate.x - x) < POWER_WIDTH + POWER_SPACE for x in self.power_x):
+            left, right = candidate.x - POWER_WIDTH / 2, candidate.x + POWER_WIDTH / 2
+            if any(left < other_right + POWER_SPACE and other_left < right + POWER_SPACE
+                   for other_left, other_right, _ in self.power_x):
                 continue
             if all(self.free(block, layer, db.DBox(candidate, candidate).enlarged(CLEARANCE[layer], CLEARANCE[layer]))
                    for layer in ORDER[ORDER.index(metal) + 1:]):
                 site = candidate
                 break
         assert site is not None, f"{block.name}: no free site over its {net} metal"
-        self.power_x.append(site.x)
+        self.power_x.append((left, right, MET5))
         stack(self.cell, site.x, site.y, metal, MET5)
         strap(self.cell, MET5, site.x, site.y, site.x, y_band, POWER_WIDTH)
         stack(self.cell, site.x, y_band, band_layer, MET5)
-        return site.x
 
     def free(self, block, layer, shape):
         """no metal of the block or of the macro's own wiring on one layer within a shape"""
@@ -286,7 +294,7 @@ def legs(macro):
         macro.clear(mirror, MET4, shape, db.Region())
         if track_metal == MET2:
             # the via's met2 pad kept to the track's own height, since the track's other vias sit close beside it
-            box(macro.cell, MET2, x - 0.185, track.bottom, x + 0.185, track.top)
+            box(macro.cell, MET2, x - 0.185, y_track - 0.15, x + 0.185, y_track + 0.15)
             box(macro.cell, VIA2, x - 0.1, y_track - 0.1, x + 0.1, y_track + 0.1)
             box(macro.cell, MET3, x - 0.25, y_track - 0.25, x + 0.25, y_track + 0.25)
             stack(macro.cell, x, y_track, MET3, MET4)
@@ -371,7 +379,7 @@ def main():
     for pin in PINS:
         width = 1.0 if pin in ("vdd", "vss") else WIRE
         while any(abs(candidate - x) < 2.0 for x in taken) or \
-                any(abs(candidate - x) < POWER_WIDTH / 2 + 1.0 + width for x in macro.power_x):
+                any(left - 1.0 - width < candidate < right + 1.0 + width for left, right, _ in macro.power_x):
             candidate += PITCH
         pin_x[pin] = candidate
         candidate += 4.0
@@ -432,7 +440,7 @@ def write_lef(path, cell, outline, pins):
                   "      LAYER met3 ;", f"        RECT {rect.left:.3f} {rect.bottom:.3f} {rect.right:.3f} {rect.top:.3f} ;",
                   "    END", f"  END {net}"]
     lines.append("  OBS")
-    for layer, name in LEF_NAMES.items():
+    for layer, name in [(LI, "li1")] + list(LEF_NAMES.items()):
         metal = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
         if layer == MET3:
             metal -= db.Region([pin.to_itype(dbu) for pin in pins.values()])
