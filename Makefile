@@ -3,7 +3,7 @@ IVERILOG ?= iverilog
 PYTHON ?= /usr/bin/python3
 # the kit's klayout module lives in this interpreter
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := rodwell_mirror rodwell_cascode
+DRAWN := rodwell_mirror rodwell_cascode rodwell_converter
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_mos_low_res slow_mos_low_res_hot \
              fast_mos_high_res fast_mos_high_res_cold
 
@@ -21,7 +21,7 @@ build/rodwell_trim_tb.vvp: tb/rodwell_trim_tb.sv rtl/rodwell_trim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ -s tb $^
 
-# drawn core: gds of the mirror and cascode blocks
+# drawn core: gds of the blocks in DRAWN
 layout: $(DRAWN:%=build/layout/%.gds)
 
 $(DRAWN:%=build/layout/%.gds) &: layout/core.py ip/rodwell_cascode.spice

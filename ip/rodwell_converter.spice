@@ -26,19 +26,21 @@ xloadd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as
 xloado pgate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pass device, five units
-* l=6 holds each copy within 0.3% over the supply range, w=12 keeps vsg under 0.8 v at slow, -40 c
-xpass0 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpass1 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpass2 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpass3 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpass4 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* w*l of 2000 holds the copy ratio's sigma under 0.3% at slow, -40 c, where w=40 l=20 gave 0.35%.
+* l=20 is the longest with a model at every corner, and w/l 5 keeps vsg near 0.73 v at slow, -40 c.
+* each unit is drawn as two fingers of w=50
+xpass0 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xpass1 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xpass2 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xpass3 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xpass4 top pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * reference leg copy, five units
-xref0 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xref1 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xref2 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xref3 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xref4 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xref0 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xref1 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xref2 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xref3 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xref4 iref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * mirror gate decoupling
 * switching an output's fingers between pin and dump couples about 35 fC into the mirror's gate line, which
@@ -50,8 +52,8 @@ xdecap2 vss iref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=1
 xdecap3 vss iref vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascode bias and start-up sense copies
-xibias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xisense isense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xibias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+xisense isense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * miller compensation
 * 3.2 pf and 19 kohm give 71 degrees at fast, 82 at slow
@@ -154,19 +156,5 @@ xihan inh half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xihap inh half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xihbn onh inh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xihbp onh inh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* wire loads until drawn
-cwpgate pgate vss 8f
-cwtop top vss 4f
-cwfb fb vss 4f
-cwiref iref vss 5f
-cwibias ibias vss 5f
-cwisense isense vss 5f
-cwcode0 code0 vss 3f
-cwcode1 code1 vss 3f
-cwcode2 code2 vss 3f
-cwcode3 code3 vss 3f
-cwcode4 code4 vss 3f
-cwhalf half vss 3f
 
 .ends rodwell_converter

@@ -370,9 +370,9 @@ STRIP_PITCH = 2.2
 
 
 class Device:
-    """a placed mosfet with its gate contact at the bottom, the gate pad on y = 0, and its met1 pins"""
+    """a placed mosfet with its gate contact at the bottom, the gate pad on y, and its met1 pins"""
 
-    def __init__(self, top, cell, x, mirror=False):
+    def __init__(self, top, cell, x, mirror=False, y=0.0):
         layout = top.layout()
         region = db.Region(cell.begin_shapes_rec(layout.layer(*MET1))).merged()
         pins = sorted((piece.bbox().to_dtype(layout.dbu) for piece in region.each()), key=lambda pin: pin.bottom)
@@ -381,7 +381,7 @@ class Device:
         outline = cell.dbbox()
         flip = db.DTrans(db.DTrans.M90) if mirror else db.DTrans()
         outline = flip * outline
-        transform = db.DTrans(db.DVector(x - outline.left, -gate.bottom)) * flip
+        transform = db.DTrans(db.DVector(x - outline.left, y - gate.bottom)) * flip
         top.insert(db.DCellInstArray(cell.cell_index(), transform))
         self.gate, self.source, self.drain = (transform * pin for pin in (gate, left, right))
         self.left, self.right = x, x + outline.width()
@@ -673,6 +673,278 @@ def cascode(layout, cells):
         channel.draw()
     return top
 
+# rodwell_converter
+
+# pmos copies, one letter a finger and two fingers a unit. the second row is the first turned end for end, so
+# that every copy's centroid sits at the centre of the two rows
+COPY_ROW = "PRPRPBSRPRPR"
+COPY_NETS = {"P": "top", "R": "iref", "B": "ibias", "S": "isense"}
+
+# string chain from the top node down, body strips first, then the one-step strips of each trim segment
+STRING_NODES = (["top", "body0", "body1", "body2", "seg16"] + [f"s16_{index}" for index in range(15)] + ["seg8"]
+                + [f"s8_{index}" for index in range(7)] + ["seg4"] + [f"s4_{index}" for index in range(3)]
+                + ["seg2", "s2_0", "seg1", "seghalf"])
+STRING_TAPS = ["top", "seg16", "seg8", "seg4", "seg2", "seg1"]
+BODY_STRIPS = 4
+
+
+def converter_rows():
+    """device rows as (cell, drain, gate, source), a gate of None for a dummy, "well" where the pfets begin and
+    None for a gap between groups"""
+    nfet_dummy, pfet_dummy = ("converter_nin", "vss", None, "vss"), ("converter_pload", "vdd", None, "vdd")
+    infb, inbg = ("converter_nin", "mirror", "fb", "tail"), ("converter_nin", "pgate", "vbg", "tail")
+    loadd, loado = ("converter_pload", "mirror", "mirror", "vdd"), ("converter_pload", "pgate", "mirror", "vdd")
+    bias0, bias1 = ("converter_pbias", "nbias", "pgate", "sbias0"), ("converter_pbias", "nbias", "pgate", "sbias1")
+    tail_dummy, bias_dummy = ("converter_ntail", "vss", None, "vss"), ("converter_pbias", "vdd", None, "vdd")
+    analog = [nfet_dummy, infb, inbg, inbg, infb, nfet_dummy, None,
+              tail_dummy, ("converter_ntail", "nbias", "nbias", "vss"), ("converter_ntail", "tail", "nbias", "vss"),
+              tail_dummy, None] + [("converter_decap", "vss", "iref", "vss")] * 4
+    analog += ["well", pfet_dummy, loadd, loado, loado, loadd, pfet_dummy, None,
+               bias_dummy, bias0, bias1, bias1, bias0, bias_dummy]
+
+    # segment switches, then each input's inverters, nfets and pfets apart
+    switches = [("seg16", 4, "seg8"), ("seg8", 3, "seg4"), ("seg4", 2, "seg2"), ("seg2", 1, "seg1"),
+                ("seg1", 0, "seghalf")]
+    logic = [("converter_switch", drain, f"on{bit}", source) for drain, bit, source in switches]
+    logic.append(("converter_switch", "seghalf", "onh", "vss"))
+    inverters = []
+    for bit in range(5):
+        inverters += [(f"in{bit}", f"code{bit}"), (f"buf{bit}", f"in{bit}"), (f"on{bit}", f"buf{bit}")]
+    inverters += [("inh", "half"), ("onh", "inh")]
+    logic += [None] + [("converter_ninv", output, input, "vss") for output, input in inverters]
+    logic += ["well"] + [("converter_pinv", output, input, "vdd") for output, input in inverters]
+
+    ends = ("converter_pcopy", "vdd", None, "vdd")
+    copies = [("converter_pcopy", COPY_NETS[letter], "pgate", "vdd") for letter in COPY_ROW]
+    return analog, logic, [ends] + copies + [ends], [ends] + copies[::-1] + [ends]
+
+
+def converter(layout, cells):
+    top = layout.create_cell("rodwell_converter")
+    analog, logic, copies1, copies2 = converter_rows()
+
+    def nets(row, side):
+        used = set()
+        for entry in row:
+            if isinstance(entry, tuple):
+                drain, gate, source = entry[1:]
+                used.update([drain, source] if side == "upper" else [gate] if gate else [])
+        return used
+
+    def order(used, first=()):
+        return [net for net in first if net in used] + sorted(used - set(first))
+
+    def place(row, x, y):
+        """devices left to right with the gate pads on y; returns them, the x of each nwell's ends and the next x"""
+        placed, wells = [], []
+        for entry in row:
+            if entry is None:
+                x += 3.0
+            elif entry == "well":
+                wells.append([x + 0.4])
+                x += 1.4
+            else:
+                device = Device(top, cells[entry[0]], x, y=y)
+                placed.append((device,) + entry[1:])
+                x = device.right + 0.6
+        if wells:
+            wells[-1].append(x + 0.4)
+            x += 2.0
+        return placed, wells, x
+
+    def wire(placed, lower, upper):
+        for device, drain, gate, source in placed:
+            upper.connect(drain, device.drain)
+            upper.connect(source, device.source)
+            if gate:
+                lower.connect(gate, device.gate)
+            else:
+                # dummy: gate to source on met1
+                box(top, MET1, device.source.left, device.gate.bottom, max(device.source.right, device.gate.left + 0.3),
+                    device.source.bottom + 0.2)
+
+    def row_top(placed):
+        return max(device.top for device, *_ in placed)
+
+    # strip arrays: bias degeneration, string, nulling resistor, each strip as (cell, length, bottom, top)
+    strip_cells = {191: "converter_bias_po", 97.15: "converter_body_po", 8.311: "converter_step_po",
+                   40: "converter_null_po"}
+    strips = [(191, "vss", "vss")]
+    chains = {"a": ["vdd", "sbias0_1", "sbias0_2", "sbias0_3", "sbias0"],
+              "b": ["vdd", "sbias1_1", "sbias1_2", "sbias1_3", "sbias1"]}
+    done = {"a": 0, "b": 0}
+    for chain in "abbaabba":
+        step, nodes = done[chain], chains[chain]
+        done[chain] += 1
+        upper_net, lower_net = (nodes[step], nodes[step + 1]) if step % 2 == 0 else (nodes[step + 1], nodes[step])
+        strips.append((191, lower_net, upper_net))
+    strips.append((191, "vss", "vss"))
+    x_string = (len(strips) - 1) * HIGH_PO_PITCH + 3.0
+    string = [(97.15, "vss", "vss")]
+    for index in range(len(STRING_NODES) - 1):
+        length = 97.15 if index < BODY_STRIPS else 8.311
+        entry, exit = STRING_NODES[index], STRING_NODES[index + 1]
+        string.append((length, entry, exit) if index % 2 == 0 else (length, exit, entry))
+    string += [(8.311, "vss", "seghalf")] * 2 + [(97.15, "vss", "vss")]
+    x_null = x_string + (len(string) - 1) * HIGH_PO_PITCH + 3.5
+    x_logic = x_null + 2.0
+
+    # which strip heads go to the tracks: taps and dummies, the rest are jumpered to their neighbour
+    lower_strip_nets = {net for _, net, _ in strips} | set(STRING_TAPS) | {"vss", "seghalf"}
+    upper_strip_nets = {net for _, _, net in strips} | {"vss", "zero", "pgate"}
+
+    # logic row at the bottom, its gates below it and its drains above, where the strips' lower heads also land
+    wide = {net: 1.0 for net in ["seg16", "seg8", "seg4", "seg2", "seg1", "seghalf", "top"]}
+    logic_lower = Channel(top, order(nets(logic, "lower"))[::-1], -0.8, pitch=-0.6)
+    placed_logic, logic_wells, x_logic_end = place(logic, x_logic, 0.0)
+    logic_upper = Channel(top, order(nets(logic, "upper") | lower_strip_nets, ["vss", "vdd"]),
+                          row_top(placed_logic) + 0.8, wide=wide)
+
+    # strips stand on one line, so that every lower head is at the same height
+    y_base = logic_upper.last + 2.0
+    strip_upper = Channel(top, order(upper_strip_nets, ["vss", "vdd"]), y_base + 191 + 6.0)
+
+    # analog row: ota quads, tail bias, decoupling, load quad and bias copies
+    analog_lower = Channel(top, order(nets(analog, "lower")), strip_upper.last + 1.5)
+    y_analog = analog_lower.last + 1.6
+    placed_analog, analog_wells, x_analog_end = place(analog, 0.0, y_analog)
+    analog_upper = Channel(top, order(nets(analog, "upper"), ["vss", "vdd"]), row_top(placed_analog) + 0.8)
+
+    # pmos copies in two rows, gates below each row
+    copy_lower1 = Channel(top, ["pgate"], analog_upper.last + 2.5)
+    y_copies1 = copy_lower1.last + 1.6
+    placed_copies1, _, x_copies_end = place(copies1, 0.0, y_copies1)
+    copy_nets = ["vdd", "top", "iref", "ibias", "isense"]
+    copy_upper1 = Channel(top, copy_nets, row_top(placed_copies1) + 0.8)
+    copy_lower2 = Channel(top, ["pgate"], copy_upper1.last + 1.2)
+    y_copies2 = copy_lower2.last + 1.6
+    placed_copies2, _, _ = place(copies2, 0.0, y_copies2)
+    copy_upper2 = Channel(top, copy_nets, row_top(placed_copies2) + 0.8)
+
+    wire(placed_logic, logic_lower, logic_upper)
+    wire(placed_analog, analog_lower, analog_upper)
+    wire(placed_copies1, copy_lower1, copy_upper1)
+    wire(placed_copies2, copy_lower2, copy_upper2)
+
+    # extent of the ring
+    x_ring_left = -3.0
+    x_devices_end = max(x_logic_end, x_analog_end, x_copies_end)
+    y_ring_bottom = logic_lower.last - 1.5
+    y_ring_top = copy_upper2.last + 1.5
+
+    # nwells of the rows' pfets, each tied to vdd by an ntap bar at its right end and one under its pfets
+    for placed, wells, upper, y in ((placed_logic, logic_wells, logic_upper, 0.0),
+                                    (placed_analog, analog_wells, analog_upper, y_analog)):
+        y_top = row_top(placed)
+        for x_well, x_tap in wells:
+            box(top, NWELL, x_well, y - 1.3, x_tap + 0.8, y_top + 0.4)
+            tap_bar(top, x_tap, y - 0.6, x_tap, y_top - 0.6, implant=NSDM)
+            tap_bar(top, x_well + 0.8, y - 0.6, x_tap - 0.2, y - 0.6, implant=NSDM, metal=False)
+            upper.connect("vdd", db.DBox(x_tap - 0.2, y + 0.2, x_tap + 0.2, y_top - 0.6))
+        # ptap bar under the nfets, on li into the left side of the ring
+        tap_bar(top, x_ring_left, y - 0.6, wells[0][0] - 0.6, y - 0.6, metal=False, inset=0.6)
+
+    # one nwell over both copy rows, ntap bars under each row and at both ends
+    x_tap_left, x_tap_right = -1.0, x_copies_end + 0.4
+    box(top, NWELL, x_tap_left - 0.8, y_copies1 - 1.3, x_tap_right + 0.8, row_top(placed_copies2) + 0.6)
+    for y in (y_copies1, y_copies2):
+        tap_bar(top, x_tap_left + 0.2, y - 0.6, x_tap_right - 0.2, y - 0.6, implant=NSDM, metal=False)
+    for x in (x_tap_left, x_tap_right):
+        tap_bar(top, x, y_copies1 - 0.6, x, row_top(placed_copies2) - 0.6, implant=NSDM)
+        copy_upper1.via("vdd", x)
+
+    # strips
+    strip_psdm = []
+
+    def strip(x, length, lower_net, upper_net):
+        """one strip on the base line; returns the heights of its lower and upper heads"""
+        y_centre = y_base + length / 2 + 2.3
+        top.insert(db.DCellInstArray(cells[strip_cells[length]].cell_index(), db.DTrans(db.DVector(x, y_centre))))
+        strip_psdm.append((x, y_centre, length))
+        y_lower, y_upper = y_centre - length / 2 - 1.0, y_centre + length / 2 + 1.0
+        if lower_net:
+            logic_upper.drop(lower_net, x, y_lower)
+        if upper_net:
+            strip_upper.drop(upper_net, x, y_upper)
+        return y_lower, y_upper
+
+    for index, (length, lower_net, upper_net) in enumerate(strips):
+        strip(index * HIGH_PO_PITCH, length, lower_net, upper_net)
+
+    # string: internal nodes jumpered between neighbours, taps down to the switches
+    heads, dropped = [], set()
+    for index, (length, lower_net, upper_net) in enumerate(string):
+        drop = lower_net if lower_net == "vss" or (lower_net in STRING_TAPS and lower_net not in dropped) else None
+        dropped.add(lower_net)
+        heads.append(strip(x_string + index * HIGH_PO_PITCH, length, drop, "vss" if upper_net == "vss" else None))
+    for node in STRING_NODES[1:-1]:
+        first = next(index for index, entry in enumerate(string) if node in entry[1:])
+        x1, x2 = x_string + first * HIGH_PO_PITCH, x_string + (first + 1) * HIGH_PO_PITCH
+        y = heads[first][0] if string[first][1] == node else heads[first][1]
+        box(top, MET1, x1 - 0.295, y - 0.3, x2 + 0.295, y + 0.3)
+
+    # the half-step node leaves over the end dummy's body, then down beside it
+    first = len(string) - 4
+    y = heads[first][1]
+    x_half = x_string + (len(string) - 1) * HIGH_PO_PITCH + 1.0
+    box(top, MET1, x_string + first * HIGH_PO_PITCH - 0.295, y - 0.3, x_half + 0.15, y + 0.3)
+    logic_upper.drop("seghalf", x_half, y)
+
+    # one p+ implant a strip, overlapping its neighbours, since the strips' own implants leave gaps under psdm.1
+    for x, y, length in strip_psdm:
+        box(top, PSDM, x - 0.6, y - length / 2 - 2.19, x + 0.6, y + length / 2 + 2.19)
+
+    # miller capacitor beside the nulling resistor, both plates up to their tracks on met4
+    strip(x_null, 40, "top", "zero")
+    capacitor = cells["converter_mim"]
+    outline = capacitor.dbbox()
+    origin = db.DVector(x_null + 4.0 - outline.left, y_base + 191 / 2)
+    top.insert(db.DCellInstArray(capacitor.cell_index(), db.DTrans(origin)))
+    plates = db.Region(capacitor.begin_shapes_rec(layout.layer(*MET4))).merged()
+    for piece in (piece.bbox().to_dtype(layout.dbu).moved(origin) for piece in plates.each()):
+        net, x = ("pgate", piece.left + 1.5) if piece.width() > 1.0 else ("zero", piece.center().x)
+        box(top, MET4, x - 0.25, piece.top - 0.1, x + 0.25, strip_upper.y[net])
+        via3(top, x, strip_upper.y[net])
+        strip_upper.extend(net, x)
+
+    # nets in more than one channel meet on met3 risers to the right of the rows
+    channels = [logic_lower, logic_upper, strip_upper, analog_lower, analog_upper, copy_lower1, copy_upper1,
+                copy_lower2, copy_upper2]
+    shared = {}
+    for channel in channels:
+        for net in channel.y:
+            shared.setdefault(net, []).append(channel)
+    x_riser = x_devices_end + 2.0
+    for net, members in sorted(shared.items()):
+        if len(members) < 2 or net == "vss":
+            continue
+        for channel in members:
+            channel.extend(net, x_riser)
+            via2(top, x_riser, channel.y[net])
+        ys = [channel.y[net] for channel in members]
+        box(top, MET3, x_riser - 0.2, min(ys) - 0.2, x_riser + 0.2, max(ys) + 0.2)
+        x_riser += 1.0
+    x_ring_right = x_riser + 1.5
+
+    # guard ring, every vss track tied to both sides
+    guard_ring(top, x_ring_left, y_ring_bottom, x_ring_right, y_ring_top)
+    for channel in channels:
+        if "vss" in channel.y:
+            for x in (x_ring_left, x_ring_right):
+                channel.via("vss", x)
+
+    # ports on met2 at the left edge, each on the lowest track of its net
+    x_port = x_ring_left - 1.5
+    for net in ["vdd", "vss", "vbg", "fb", "top", "code0", "code1", "code2", "code3", "code4", "half", "pgate", "iref",
+                "ibias", "isense"]:
+        channel = shared[net][0]
+        channel.extend(net, x_port)
+        label(top, MET2_LABEL, x_port, channel.y[net], net)
+
+    for channel in channels:
+        channel.draw()
+    return top
+
 
 def png(path, output, width, height):
     import klayout.lay as lay
@@ -686,7 +958,7 @@ def png(path, output, width, height):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--png", action="store_true", help="also write doc/rodwell_mirror.png and rodwell_cascode.png")
+    parser.add_argument("--png", action="store_true", help="also write a png of each block in doc")
     arguments = parser.parse_args()
 
     # the cascode devices have one gate contact, at the bottom, so that source and drain leave upwards
@@ -701,12 +973,28 @@ def main():
         devices[device_cell(kind, w, l)] = (kind, dict(w=w, l=l, **cascode_fet))
     devices["cascode_mim_bias"] = ("cap_mim_m3_1", dict(w=30, l=30, nx=2))
     devices["cascode_mim_rail"] = ("cap_mim_m3_1", dict(w=22, l=22))
+    devices.update({
+        "converter_pcopy": ("pfet_01v8_lvt", dict(w=50, l=20, **cascode_fet)),
+        "converter_pload": ("pfet_01v8_lvt", dict(w=4, l=2, **cascode_fet)),
+        "converter_pbias": ("pfet_01v8_lvt", dict(w=24, l=2, **cascode_fet)),
+        "converter_nin": ("nfet_01v8", dict(w=4, l=2, **cascode_fet)),
+        "converter_ntail": ("nfet_01v8", dict(w=4, l=4, **cascode_fet)),
+        "converter_decap": ("nfet_01v8_lvt", dict(w=40, l=20, **cascode_fet)),
+        "converter_switch": ("nfet_01v8", dict(w=20, l=0.15, **cascode_fet)),
+        "converter_ninv": ("nfet_01v8", dict(w=0.42, l=0.15, **cascode_fet)),
+        "converter_pinv": ("pfet_01v8", dict(w=0.84, l=0.15, **cascode_fet)),
+        "converter_bias_po": ("res_high_po_0p69", dict(l=191, guard=0)),
+        "converter_body_po": ("res_high_po_0p69", dict(l=97.15, guard=0)),
+        "converter_step_po": ("res_high_po_0p69", dict(l=8.311, guard=0)),
+        "converter_null_po": ("res_high_po_0p69", dict(l=40, guard=0)),
+        "converter_mim": ("cap_mim_m3_1", dict(w=40, l=40)),
+    })
     paths = generate(devices, BUILD / "devices")
 
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {name: import_cell(layout, path) for name, path in paths.items()}
-    for block, size in ((mirror, (900, 900)), (cascode, (1200, 700))):
+    for block, size in ((mirror, (900, 900)), (cascode, (1200, 700)), (converter, (800, 1100))):
         cell = block(layout, cells)
         output = BUILD / f"{cell.name}.gds"
         save = db.SaveLayoutOptions()
