@@ -56,6 +56,11 @@ def import_cell(layout, path):
 
 # shapes, contacts and vias
 
+def snap(value):
+    """to the 5 nm manufacturing grid"""
+    return round(value / 0.005) * 0.005
+
+
 def box(cell, layer, x1, y1, x2, y2):
     layout = cell.layout()
     cell.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -92,7 +97,7 @@ def contact_row(cell, layer, x1, y1, x2, y2, margin, pitch):
     step_x, step_y = ((x2 - x1) / length, (y2 - y1) / length) if length else (0, 0)
     for index in range(count):
         offset = (index - (count - 1) / 2) * pitch
-        x, y = (x1 + x2) / 2 + offset * step_x, (y1 + y2) / 2 + offset * step_y
+        x, y = snap((x1 + x2) / 2 + offset * step_x), snap((y1 + y2) / 2 + offset * step_y)
         box(cell, layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
 
@@ -737,16 +742,33 @@ def converter(layout, cells):
     def place(row, x, y):
         """devices left to right with the gate pads on y; returns them, the x of each nwell's ends and the next x"""
         placed, wells = [], []
+        tapped = False
         for entry in row:
             if entry is None:
                 x += 3.0
+                tapped = False
             elif entry == "well":
                 wells.append([x + 0.4])
                 x += 1.4
+                tapped = False
             else:
-                device = Device(top, cells[entry[0]], x, y=y)
+                cell = cells[entry[0]]
+                # the bar under the row is more than 15 um from the top of a tall device, so a tap column
+                # stands on each side of it for the latch-up rules
+                tall = cell.dbbox().height() > 15.0
+                implant = NSDM if entry[0].startswith("converter_p") else PSDM
+                if tall and not tapped:
+                    tap_bar(top, x + 0.1, y - 0.4, x + 0.1, y + cell.dbbox().height() - 0.4, implant=implant,
+                            metal=False, inset=0.5)
+                    x += 0.8
+                device = Device(top, cell, x, y=y)
                 placed.append((device,) + entry[1:])
                 x = device.right + 0.6
+                tapped = tall
+                if tall:
+                    tap_bar(top, x + 0.1, y - 0.4, x + 0.1, device.top - 0.4, implant=implant, metal=False,
+                            inset=0.5)
+                    x += 0.8
         if wells:
             wells[-1].append(x + 0.4)
             x += 2.0
@@ -858,10 +880,10 @@ def converter(layout, cells):
 
     def strip(x, length, lower_net, upper_net):
         """one strip on the base line; returns the heights of its lower and upper heads"""
-        y_centre = y_base + length / 2 + 2.3
+        y_centre = snap(y_base + length / 2 + 2.3)
         top.insert(db.DCellInstArray(cells[strip_cells[length]].cell_index(), db.DTrans(db.DVector(x, y_centre))))
         strip_psdm.append((x, y_centre, length))
-        y_lower, y_upper = y_centre - length / 2 - 1.0, y_centre + length / 2 + 1.0
+        y_lower, y_upper = snap(y_centre - length / 2 - 1.0), snap(y_centre + length / 2 + 1.0)
         if lower_net:
             logic_upper.drop(lower_net, x, y_lower)
         if upper_net:
@@ -892,7 +914,7 @@ def converter(layout, cells):
 
     # one p+ implant a strip, overlapping its neighbours, since the strips' own implants leave gaps under psdm.1
     for x, y, length in strip_psdm:
-        box(top, PSDM, x - 0.6, y - length / 2 - 2.19, x + 0.6, y + length / 2 + 2.19)
+        box(top, PSDM, x - 0.6, snap(y - length / 2 - 2.19), x + 0.6, snap(y + length / 2 + 2.19))
 
     # miller capacitor beside the nulling resistor, both plates up to their tracks on met4
     strip(x_null, 40, "top", "zero")
