@@ -680,10 +680,10 @@ def cascode(layout, cells):
 
 # rodwell_converter
 
-# pmos copies, one letter a finger and two fingers a unit. the second row is the first turned end for end, so
-# that every copy's centroid sits at the centre of the two rows
-COPY_ROW = "PRPRPBSRPRPR"
-COPY_NETS = {"P": "top", "R": "iref", "B": "ibias", "S": "isense"}
+# pmos copies, one letter a finger and two fingers a unit, d for a dummy. the second row is the first turned end
+# for end, so that every copy's centroid sits at the centre of the two rows
+COPY_ROW = "dPRPRPBSRPRPRd"
+COPY_NETS = {"P": "top", "R": "iref", "B": "ibias", "S": "isense", "d": "vdd"}
 
 # string chain from the top node down, body strips first, then the one-step strips of each trim segment
 STRING_NODES = (["top", "body0", "body1", "body2", "seg16"] + [f"s16_{index}" for index in range(15)] + ["seg8"]
@@ -719,9 +719,8 @@ def converter_rows():
     logic += [None] + [("converter_ninv", output, input, "vss") for output, input in inverters]
     logic += ["well"] + [("converter_pinv", output, input, "vdd") for output, input in inverters]
 
-    ends = ("converter_pcopy", "vdd", None, "vdd")
-    copies = [("converter_pcopy", COPY_NETS[letter], "pgate", "vdd") for letter in COPY_ROW]
-    return analog, logic, [ends] + copies + [ends], [ends] + copies[::-1] + [ends]
+    copies = [("converter_pcopy", COPY_NETS[letter], None if letter == "d" else "pgate", "vdd") for letter in COPY_ROW]
+    return analog, logic, copies, copies[::-1]
 
 
 def converter(layout, cells):
