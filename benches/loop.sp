@@ -3,6 +3,10 @@ rodwell-bias converter loop gain, opened at the ota feedback input
 .include benches/pins.inc
 .include benches/modes.inc
 
+* the sparse solver, since klu loses the operating point at code 31 in some mismatch samples and ngspice
+* then falls back to a transient operating point, which the open loop's 1e12 h break leaves meaningless
+.options sparse
+
 * the blocks of rodwell_bias, with the loop opened between top and fb
 xconverter vdd 0 vbg fb top code0 code1 code2 code3 code4 half pgate iref ibias isense rodwell_converter
 xstartup vdd 0 pgate isense rodwell_startup
