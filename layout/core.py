@@ -14,7 +14,7 @@ NWELL, TAP, LICON, LI, MCON = (64, 20), (65, 44), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
 VIA3, MET4 = (70, 44), (71, 20)
 NSDM, PSDM, MET1_RES = (93, 44), (94, 20), (68, 13)
-MET1_LABEL, MET2_LABEL = (68, 5), (69, 5)
+MET1_LABEL, MET2_LABEL, MET3_LABEL = (68, 5), (69, 5), (70, 5)
 
 
 # kit device cells from magic
@@ -815,7 +815,10 @@ def converter(layout, cells):
     upper_strip_nets = {net for _, _, net in strips} | {"vss", "zero", "pgate"}
 
     # logic row at the bottom, its gates below it and its drains above, where the strips' lower heads also land
-    wide = {net: 1.0 for net in ["seg16", "seg8", "seg4", "seg2", "seg1", "seghalf", "top"]}
+    wide = {net: 1.0 for net in ["seg16", "seg8", "seg4", "seg2", "seg1", "seghalf", "top", "vdd", "vss"]}
+    supply = {"vdd": 1.0, "vss": 1.0}
+    # the degeneration strips' ends run out to the bias copies, so their tracks are wide too
+    bias = {"sbias0": 1.0, "sbias1": 1.0, **supply}
     logic_lower = Channel(top, order(nets(logic, "lower"))[::-1], -0.8, pitch=-0.6)
     placed_logic, logic_wells, x_logic_end = place(logic, x_logic, 0.0)
     logic_upper = Channel(top, order(nets(logic, "upper") | lower_strip_nets, ["vss", "vdd"]),
@@ -823,24 +826,25 @@ def converter(layout, cells):
 
     # strips stand on one line, so that every lower head is at the same height
     y_base = logic_upper.last + 2.0
-    strip_upper = Channel(top, order(upper_strip_nets, ["vss", "vdd"]), y_base + 191 + 6.0)
+    strip_upper = Channel(top, order(upper_strip_nets, ["vss", "vdd"]), y_base + 191 + 6.0, wide=bias)
 
     # analog row: ota quads, tail bias, decoupling, load quad and bias copies
     analog_lower = Channel(top, order(nets(analog, "lower")), strip_upper.last + 1.5)
     y_analog = analog_lower.last + 1.6
     placed_analog, analog_wells, x_analog_end = place(analog, 0.0, y_analog)
-    analog_upper = Channel(top, order(nets(analog, "upper"), ["vss", "vdd"]), row_top(placed_analog) + 0.8)
+    analog_upper = Channel(top, order(nets(analog, "upper"), ["vss", "vdd"]), row_top(placed_analog) + 0.8,
+                           wide=bias)
 
     # pmos copies in two rows, gates below each row
     copy_lower1 = Channel(top, ["pgate"], analog_upper.last + 2.5)
     y_copies1 = copy_lower1.last + 1.6
     placed_copies1, _, x_copies_end = place(copies1, 0.0, y_copies1)
     copy_nets = ["vdd", "top", "iref", "ibias", "isense"]
-    copy_upper1 = Channel(top, copy_nets, row_top(placed_copies1) + 0.8)
+    copy_upper1 = Channel(top, copy_nets, row_top(placed_copies1) + 0.8, wide=supply)
     copy_lower2 = Channel(top, ["pgate"], copy_upper1.last + 1.2)
     y_copies2 = copy_lower2.last + 1.6
     placed_copies2, _, _ = place(copies2, 0.0, y_copies2)
-    copy_upper2 = Channel(top, copy_nets, row_top(placed_copies2) + 0.8)
+    copy_upper2 = Channel(top, copy_nets, row_top(placed_copies2) + 0.8, wide=supply)
 
     wire(placed_logic, logic_lower, logic_upper)
     wire(placed_analog, analog_lower, analog_upper)
@@ -954,10 +958,21 @@ def converter(layout, cells):
             for x in (x_ring_left, x_ring_right):
                 channel.via("vss", x)
 
-    # ports on met2 at the left edge, each on the lowest track of its net
-    x_port = x_ring_left - 1.5
-    for net in ["vdd", "vss", "vbg", "fb", "top", "code0", "code1", "code2", "code3", "code4", "half", "pgate", "iref",
-                "ibias", "isense"]:
+    # vdd and vss on met3 rails at the left edge, every track of theirs tied to them
+    x_vss, x_vdd = x_ring_left - 2.5, x_ring_left - 5.5
+    for net, x_rail in (("vss", x_vss), ("vdd", x_vdd)):
+        box(top, MET3, x_rail - 1.0, y_ring_bottom, x_rail + 1.0, y_ring_top)
+        for channel in channels:
+            if net in channel.y:
+                channel.extend(net, x_rail - 0.5)
+                for x in (x_rail - 0.5, x_rail + 0.5):
+                    via2(top, x, channel.y[net])
+        label(top, MET3_LABEL, x_rail, (y_ring_bottom + y_ring_top) / 2, net)
+
+    # the other ports on met2 at the left edge, each on the lowest track of its net
+    x_port = x_vdd - 1.34
+    for net in ["vbg", "fb", "top", "code0", "code1", "code2", "code3", "code4", "half", "pgate", "iref", "ibias",
+                "isense"]:
         channel = shared[net][0]
         channel.extend(net, x_port)
         label(top, MET2_LABEL, x_port, channel.y[net], net)
