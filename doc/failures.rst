@@ -72,6 +72,17 @@ Tail-bias degeneration of 90 mV
   mismatch. About 0.17 V of drop was needed, so the copies were widened to
   48/2 and the resistors doubled.
 
+Converter copies at W/L 40/20
+  A probe of the converter's PMOS copies at W/L 40/20 a unit (800 um2, up
+  from 12/6) read a copy-ratio sigma of 0.35% over 30 samples, over the 0.3%
+  of the converter's copy_ratio row. Each unit is now
+  W/L 100/20 (2000 um2), drawn as two fingers of W 50, and the drawn block
+  reads 0.20% at typical, 0.25% at slow and 0.16% at fast. The copies now put
+  about 130 pF of gate on pgate and sit 70 mV nearer vdd, which lowers the
+  OTA's tail bias from 0.47 to 0.35 uA at typical. The loop's phase margin
+  fell from 75 to 54 degrees at typical and from 77 to 53 at
+  slow_mos_low_res, still over the 50-degree limit.
+
 Loop bench break elements
   At 1 mHz the 1 GH break inductor loaded the string top with 6 Mohm and
   tilted the DC phase by about 2 degrees. The break inductor and the
@@ -82,6 +93,14 @@ Loop bench arithmetic
   comparison on the complex first frequency point never tripped. The tests of
   the bench caught both. Each measure is now preset to -1 and compared as a
   real scalar.
+
+Loop bench operating point under KLU
+  With the larger copies, mismatch sample 6 at typical lost its operating
+  point at code 31. KLU's gmin and source stepping both failed, ngspice fell
+  back to a transient operating point, which the 1e12 H break makes
+  meaningless (a DC loop gain of -91 dB), and loop_dc_phase had no value.
+  The sparse solver finds the point in the same sample, so the loop bench
+  now uses it, and all 30 samples at typical, slow and fast are measured.
 
 Whole-circuit trim one code low
   The first run of the trim bench fused code 13 where the DC search gave 14,
