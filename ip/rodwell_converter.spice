@@ -56,9 +56,9 @@ xibias ibias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=
 xisense isense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * miller compensation
-* 3.2 pf and 19 kohm give 71 degrees at fast, 82 at slow
-xcomp pgate zero sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xnull zero top vss sky130_fd_pr__res_high_po w=0.69 l=40
+* 6.5 pf and 50 kohm give 61 degrees at fast, 64 at typical and 70 at slow against the copies' 130 pf on pgate
+xcomp pgate zero sky130_fd_pr__cap_mim_m3_1 w=57 l=57
+xnull zero top vss sky130_fd_pr__res_high_po w=0.69 l=105
 
 * string body
 * long pieces keep the head resistance, which has no temperature coefficient in the models, near 1% of the body.

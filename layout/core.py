@@ -789,7 +789,7 @@ def converter(layout, cells):
 
     # strip arrays: bias degeneration, string, nulling resistor, each strip as (cell, length, bottom, top)
     strip_cells = {191: "converter_bias_po", 97.15: "converter_body_po", 8.311: "converter_step_po",
-                   40: "converter_null_po"}
+                   105: "converter_null_po"}
     strips = [(191, "vss", "vss")]
     chains = {"a": ["vdd", "sbias0_1", "sbias0_2", "sbias0_3", "sbias0"],
               "b": ["vdd", "sbias1_1", "sbias1_2", "sbias1_3", "sbias1"]}
@@ -920,7 +920,7 @@ def converter(layout, cells):
         box(top, PSDM, x - 0.6, snap(y - length / 2 - 2.19), x + 0.6, snap(y + length / 2 + 2.19))
 
     # miller capacitor beside the nulling resistor, both plates up to their tracks on met4
-    strip(x_null, 40, "top", "zero")
+    strip(x_null, 105, "top", "zero")
     capacitor = cells["converter_mim"]
     outline = capacitor.dbbox()
     origin = db.DVector(x_null + 4.0 - outline.left, y_base + 191 / 2)
@@ -1022,8 +1022,8 @@ def main():
         "converter_bias_po": ("res_high_po_0p69", dict(l=191, guard=0)),
         "converter_body_po": ("res_high_po_0p69", dict(l=97.15, guard=0)),
         "converter_step_po": ("res_high_po_0p69", dict(l=8.311, guard=0)),
-        "converter_null_po": ("res_high_po_0p69", dict(l=40, guard=0)),
-        "converter_mim": ("cap_mim_m3_1", dict(w=40, l=40)),
+        "converter_null_po": ("res_high_po_0p69", dict(l=105, guard=0)),
+        "converter_mim": ("cap_mim_m3_1", dict(w=57, l=57)),
     })
     paths = generate(devices, BUILD / "devices")
 
