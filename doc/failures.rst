@@ -79,9 +79,13 @@ Converter copies at W/L 40/20
   W/L 100/20 (2000 um2), drawn as two fingers of W 50, and the drawn block
   reads 0.20% at typical, 0.25% at slow and 0.16% at fast. The copies now put
   about 130 pF of gate on pgate and sit 70 mV nearer vdd, which lowers the
-  OTA's tail bias from 0.47 to 0.35 uA at typical. The loop's phase margin
-  fell from 75 to 54 degrees at typical and from 77 to 53 at
-  slow_mos_low_res, still over the 50-degree limit.
+  OTA's tail bias from 0.47 to 0.35 uA at typical. With 3.2 pF and 19 kohm
+  of Miller compensation the loop's phase margin fell from 75 to 54 degrees
+  at typical and from 77 to 53 at slow_mos_low_res. The Miller capacitor is
+  now 6.5 pF and the nulling resistor 50 kohm, which sets the zero near
+  0.6 MHz, and the margin reads 61 degrees at fast, 64 at typical and 70 at
+  slow on the extracted block. Start-up at fast, 1.62 V is slower for it
+  (23.8 us sinking, 31.2 us sourcing, from 12.7 and 20.4 us).
 
 Loop bench break elements
   At 1 mHz the 1 GH break inductor loaded the string top with 6 Mohm and
