@@ -3,7 +3,7 @@
 * ota bias, two degenerated pmos copies into a diode that the tail mirrors
 * the copies, the tail and the load diode close a positive loop around pgate. the source resistors
 * hold its gain near 0.3 (0.37 at fast). a drop of 90 mv would leave 0.53 at fast.
-xbias0 nbias pgate sbias0 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ twelve units wide, so 0.17 v of drop still leaves 0.47 ua
+xbias0 nbias pgate sbias0 vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ twelve units wide, so 0.13 v of drop still leaves 0.35 ua at typical
 xrbias0_1 vdd sbias0_1 vss sky130_fd_pr__res_high_po w=0.69 l=191 $ 360 kohm in four segments
 xrbias0_2 sbias0_1 sbias0_2 vss sky130_fd_pr__res_high_po w=0.69 l=191
 xrbias0_3 sbias0_2 sbias0_3 vss sky130_fd_pr__res_high_po w=0.69 l=191
