@@ -958,14 +958,15 @@ def converter(layout, cells):
             for x in (x_ring_left, x_ring_right):
                 channel.via("vss", x)
 
-    # vdd and vss on met3 rails at the left edge, every track of theirs tied to them
-    x_vss, x_vdd = x_ring_left - 2.5, x_ring_left - 5.5
-    for net, x_rail in (("vss", x_vss), ("vdd", x_vdd)):
+    # vdd on a met3 rail at the left edge and vss on one at the right, every track of theirs tied to them, so that
+    # each rail is reached from its own side without crossing other met3
+    x_vdd, x_vss = x_ring_left - 2.5, x_ring_right + 2.5
+    for net, x_rail in (("vdd", x_vdd), ("vss", x_vss)):
         box(top, MET3, x_rail - 1.0, y_ring_bottom, x_rail + 1.0, y_ring_top)
         for channel in channels:
             if net in channel.y:
-                channel.extend(net, x_rail - 0.5)
                 for x in (x_rail - 0.5, x_rail + 0.5):
+                    channel.extend(net, x)
                     via2(top, x, channel.y[net])
         label(top, MET3_LABEL, x_rail, (y_ring_bottom + y_ring_top) / 2, net)
 
