@@ -4,6 +4,7 @@ PYTHON ?= /usr/bin/python3
 # the kit's klayout module lives in this interpreter
 PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := rodwell_converter rodwell_startup rodwell_comparator rodwell_mirror rodwell_cascode rodwell_source
+BENCHES := trim drift line rout compliance startup loop supply comparator leakage modechange source
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_mos_low_res slow_mos_low_res_hot \
              fast_mos_high_res fast_mos_high_res_cold
 
@@ -21,15 +22,19 @@ build/rodwell_trim_tb.vvp: tb/rodwell_trim_tb.sv rtl/rodwell_trim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ -s tb $^
 
-# drawn core: gds of every drawn block
-layout: $(DRAWN:%=build/layout/%.gds)
+# every block's gds, and the macro with its lef
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/rodwell_bias.gds
 
 $(DRAWN:%=build/layout/%.gds) &: layout/core.py ip/rodwell_cascode.spice
 	$(PYTHON_EXE) layout/core.py
 
-# extracted netlists of the drawn blocks, capacitance only
+build/layout/rodwell_bias.gds: layout/top.py $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/top.py
+
+# extracted netlists of the drawn blocks and the macro, capacitance only
 pex: layout
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/rodwell_macro.toml rodwell_bias
 
 # self-checking rtl testbench: normal, aborted and repeated trims, reset
 rtl-test: build/rodwell_trim_tb.vvp
@@ -65,13 +70,13 @@ trim: build layout
 # every bench once at the crossings of the ranges, outside CI
 crossings: build layout
 	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml trim drift line rout compliance startup loop supply comparator leakage modechange source mirror cascode \
+	  signoff sim benches/crossings.toml $(BENCHES) mirror cascode startup_release vbg_down \
 	    --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
 	done
+	$(PYTHON) doc/crossings.py build/crossings
 
 # every bench of the whole circuit on the schematic, at every corner without mismatch, recorded in
 # doc/schematic_values.csv for the datasheet's schematic column; outside CI
-BENCHES := trim drift line rout compliance startup loop supply comparator leakage modechange source
 schematic: build
 	signoff sim $(CONFIG) $(BENCHES) --schematic --samples 0 --out build/schematic
 	$(PYTHON) doc/datasheet.py --record-schematic build/schematic

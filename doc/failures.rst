@@ -365,3 +365,30 @@ Switch lines side by side in the drawn source block
   lines of each output now form a group with a vss shield before it, and the
   risers are spaced by group, which leaves at most 2.3 fF between two
   outputs' lines and reads 0.77% at typical.
+
+Macro: supply straps sharing a column
+  The first macro placed each block's met5 supply strap at the lowest free
+  site over its supply metal. The converter's vdd and vss tracks run side by
+  side, so both straps landed at one x and their via stacks merged, which
+  failed via4.1_b and m3.2 in the KLayout deck and would have shorted vdd
+  to vss on met5 (``signoff run signoff/rodwell_macro.toml --only drc``).
+  Straps now keep their own columns, a supply rail on met3 that reaches the
+  block's lower edge is carried straight down, and the signal pins keep
+  clear of every strap.
+
+Macro: two grid functions in the layout script
+  With every block in one script, the comparator's snap (up to the next
+  10 nm) replaced the converter's (to the nearest 5 nm), which moved the
+  converter's string strips 5 nm off their own p+ implant boxes, and the
+  converter failed psdm.1 at 38 places (``signoff run
+  signoff/rodwell_converter.toml --only drc``). The comparator's function is
+  now snap_up, and every block passes DRC and LVS again.
+
+Macro: the trim transient stalled at the relay edge
+  On the macro's own flat extraction the trim bench stopped at 462 us, where
+  the tester relay closes on iout_a and the other outputs are switched,
+  with a timestep too small on iout_b. The same deck runs on the blocks'
+  extractions, and the sparse solver takes the macro with the same code and
+  error (12 and 0.813% at typical, ngspice run by hand on the failing deck),
+  in about 115 s rather than about 40 s. The macro's configuration sets the
+  sparse solver for its one run.

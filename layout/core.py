@@ -1038,8 +1038,8 @@ def row_from(cells, devices, names, x, mirror=False):
     """(name, x, mirror) for devices placed left to right from x"""
     placed = []
     for name in names:
-        placed.append((name, snap(x), mirror))
-        x = snap(x) + cells[devices[name][0]].dbbox().width() + ROW_GAP
+        placed.append((name, snap_up(x), mirror))
+        x = snap_up(x) + cells[devices[name][0]].dbbox().width() + ROW_GAP
     return placed
 
 
@@ -1050,7 +1050,7 @@ def symmetric_row(cells, devices, left, right, x_centre=0.0, gap=ROW_GAP):
             row_from(cells, devices, right[::-1], x_centre + gap / 2, mirror=True))
 
 
-def snap(value):
+def snap_up(value):
     """up to the next 10 nm, so that contact rows centred between two edges stay on the 5 nm grid"""
     return math.ceil(round(value / 0.01, 6)) * 0.01
 
@@ -1086,14 +1086,14 @@ def draw_rows(top, cells, devices, rows, orders, risers, x_free, ports):
     y = 0.0
     if lower_row:
         channels["g1"] = Channel(top, tracks("g1"), -0.8, pitch=-0.6)
-        channels["sd1"] = Channel(top, tracks("sd1"), snap(reach(lower_row) + 0.8))
+        channels["sd1"] = Channel(top, tracks("sd1"), snap_up(reach(lower_row) + 0.8))
         y = channels["sd1"].last + 0.6
     channels["sd2"] = Channel(top, tracks("sd2"), y)
-    base_upper = snap(channels["sd2"].last + 0.8 + reach(upper_row))
+    base_upper = snap_up(channels["sd2"].last + 0.8 + reach(upper_row))
     channels["g2"] = Channel(top, tracks("g2"), base_upper + 0.8)
     channels["g3"] = Channel(top, tracks("g3"), channels["g2"].last + 0.6)
-    base_pfet = snap(channels["g3"].last + 1.6)
-    top_pfet = snap(base_pfet + reach(pfet_row))
+    base_pfet = snap_up(channels["g3"].last + 1.6)
+    top_pfet = snap_up(base_pfet + reach(pfet_row))
     channels["p"] = Channel(top, tracks("p"), top_pfet + 0.8)
     for name, channel in channels.items():
         for entry in orders.get(name, []):
@@ -1123,7 +1123,7 @@ def draw_rows(top, cells, devices, rows, orders, risers, x_free, ports):
             wanted.append((sum(low + high for low, high in spans) / (2 * len(spans)), net, names))
     x_riser = x_free - RISER_PITCH
     for x, net, names in sorted(wanted):
-        x_riser = snap(max(x, x_riser + RISER_PITCH))
+        x_riser = snap_up(max(x, x_riser + RISER_PITCH))
         drawn.append((net, x_riser, names))
     # the via2 pads keep to the track's width, since a pad standing out beside a via1 pad leaves a notch
     for net, x, names in drawn:
@@ -1137,7 +1137,7 @@ def draw_rows(top, cells, devices, rows, orders, risers, x_free, ports):
 
     # nwell over the pfet row, tied to vdd by an ntap bar at each end and one under the pfets
     pfets = fingers[len(lower_row) + len(upper_row):]
-    x_tap_left, x_tap_right = snap(min(f.left for f in pfets) - 1.0), snap(max(f.right for f in pfets) + 1.0)
+    x_tap_left, x_tap_right = snap_up(min(f.left for f in pfets) - 1.0), snap_up(max(f.right for f in pfets) + 1.0)
     box(top, NWELL, x_tap_left - 0.8, base_pfet - 1.3, x_tap_right + 0.8, top_pfet + 0.4)
     for x in (x_tap_left, x_tap_right):
         tap_bar(top, x, base_pfet - 0.6, x, top_pfet - 0.6, implant=NSDM)
@@ -1146,10 +1146,10 @@ def draw_rows(top, cells, devices, rows, orders, risers, x_free, ports):
 
     # guard ring, ptap bars beside the nfet gates on li into its sides, vss tracks and shields tied to both sides
     spans = [span for channel in channels.values() for span in channel.span.values()]
-    x_left = snap(min([f.left for f in fingers] + [low for low, _ in spans] + [x_tap_left - 0.8]) - 2.0)
-    x_right = snap(max([f.right for f in fingers] + [high for _, high in spans] + [x_tap_right + 0.8]) + 2.0)
-    y_bottom = snap((channels["g1"].last if lower_row else 0.0) - 1.4)
-    y_top = snap(channels["p"].last + 1.4)
+    x_left = snap_up(min([f.left for f in fingers] + [low for low, _ in spans] + [x_tap_left - 0.8]) - 2.0)
+    x_right = snap_up(max([f.right for f in fingers] + [high for _, high in spans] + [x_tap_right + 0.8]) + 2.0)
+    y_bottom = snap_up((channels["g1"].last if lower_row else 0.0) - 1.4)
+    y_top = snap_up(channels["p"].last + 1.4)
     guard_ring(top, x_left, y_bottom, x_right, y_top)
     if lower_row:
         tap_bar(top, x_left, -0.6, x_right, -0.6, metal=False, inset=1.0)
@@ -1161,7 +1161,7 @@ def draw_rows(top, cells, devices, rows, orders, risers, x_free, ports):
                     channel.via(net, x)
 
     # signal ports: each one's own track runs out to the block's edge on met2, where no other met2 shares its y
-    edges = {"left": snap(x_left - 0.6), "right": snap(x_right + 0.6)}
+    edges = {"left": snap_up(x_left - 0.6), "right": snap_up(x_right + 0.6)}
     for net, name, side in ports:
         inward = 1 if side == "left" else -1
         channels[name].extend(net, edges[side] + inward * 0.16)
@@ -1172,7 +1172,7 @@ def draw_rows(top, cells, devices, rows, orders, risers, x_free, ports):
     box(top, MET4, edges["left"], y_bottom - 0.6, edges["right"], y_bottom - 0.6 + strap)
     count = max(2, round((x_right - x_left) / 8.0) + 1)
     for index in range(count):
-        via_stack(top, snap(x_left + 1.0 + index * (x_right - x_left - 2.0) / (count - 1)), y_bottom, MET4)
+        via_stack(top, snap_up(x_left + 1.0 + index * (x_right - x_left - 2.0) / (count - 1)), y_bottom, MET4)
     label(top, MET4_LABEL, edges["left"] + 0.1, y_bottom - 0.6 + strap / 2, "vss")
 
     y_vdd, y_strap = channels["p"].y["vdd"], y_top + 0.6 - strap

@@ -25,8 +25,8 @@ CLEARANCE = {MET2: 0.33, MET3: 0.55, MET4: 0.9, MET5: 2.4}
 
 # each block's ports that leave it for another block or a pin, and the side that they leave by
 EXITS = {
-    "rodwell_converter": {"left": ["vbg", "code0", "code1", "code2", "code3", "code4", "half"],
-                          "right": ["iref", "ibias", "pgate", "isense", "top", "fb"]},
+    "rodwell_converter": {"left": ["vbg", "code0", "code1", "code2", "code3", "code4", "half", "iref", "ibias", "pgate",
+                                   "isense", "top", "fb"]},
     "rodwell_startup": {"left": ["isense"], "right": ["pgate"]},
     "rodwell_comparator": {"left": ["inp", "inn"], "right": ["clk", "en", "out"]},
     "rodwell_mirror": {"left": ["iref"]},
