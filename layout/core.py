@@ -14,7 +14,7 @@ NWELL, TAP, LICON, LI, MCON = (64, 20), (65, 44), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
 VIA3, MET4 = (70, 44), (71, 20)
 NSDM, PSDM, MET1_RES = (93, 44), (94, 20), (68, 13)
-MET1_LABEL, MET2_LABEL = (68, 5), (69, 5)
+MET1_LABEL, MET2_LABEL, MET4_LABEL = (68, 5), (69, 5), (71, 5)
 
 
 # kit device cells from magic
@@ -350,7 +350,18 @@ def mirror(layout, cells):
     middle.via("ngate", x_link)
     box(top, MET1, x_link + 0.16, y_link - 0.5, x_link - 2.2, y_link + 0.5)
     box(top, MET1_RES, x_link - 0.5, y_link - 0.5, x_link - 1.5, y_link + 0.5)
-    label(top, MET1_LABEL, x_link - 1.9, y_link, "iref")
+    via1(top, x_link - 1.95, y_link)
+    box(top, MET2, x_ring_left - 1.5, y_link - 0.16, x_link - 1.79, y_link + 0.16)
+    label(top, MET2_LABEL, x_ring_left - 1.5, y_link, "iref")
+
+    # every drain track and shield runs the whole width of the array, so that the cascode's legs below can reach
+    # each of them on a straight strap
+    drains = [net for net in device_nets if net.startswith("d")]
+    low = min(middle.span[net][0] for net in drains)
+    high = max(middle.span[net][1] for net in drains)
+    for net in drains + shields:
+        middle.extend(net, low)
+        middle.extend(net, high)
 
     # ports
     for net in device_nets:
@@ -541,14 +552,20 @@ def cascode(layout, cells):
             box(top, MET1, x_gap - 0.07, lower.y["vss"], x_gap + 0.07, lower.last - 0.2)
             via1(top, x_gap, lower.y["vss"])
 
-    # each pair's sources joined above the tracks, one port a leg
+    # each pair's sources joined above the tracks, one port a leg, taken up to met4 under the top of the ring so
+    # that the mirror's drains reach it from above
+    leg_ports = {}
     for output in outputs:
         for finger in range(1, 6):
             pin, dump = placed[f"xmp{output}{finger}"].source, placed[f"xmq{output}{finger}"].source
             box(top, MET1, pin.left, leg_y - 0.2, dump.right, leg_y + 0.16)
-            label(top, MET1_LABEL, pin.center().x, leg_y, f"d{output}{finger}")
+            leg_ports[f"d{output}{finger}"] = pin.center().x
     for index in range(1, 6):
-        label(top, MET1_LABEL, placed[f"xmcf{index}"].source.center().x, leg_y, f"df{index}")
+        leg_ports[f"df{index}"] = placed[f"xmcf{index}"].source.center().x
+    for net, x in leg_ports.items():
+        box(top, MET1, x - 0.15, leg_y, x + 0.15, port_y)
+        via_stack(top, x, port_y - 0.05, MET4)
+        label(top, MET4_LABEL, x, port_y - 0.05, net)
 
     # nets on both sides joined by risers at the end of their group
     x_riser = {group: end for group, end in group_end.items()}
