@@ -46,7 +46,8 @@ xrva1 ibias vca1 vss sky130_fd_pr__res_high_po w=0.69 l=80 $ four segments, 153 
 xrva2 vca1 vca2 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrva3 vca2 vca3 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrva4 vca3 vcas_a vss sky130_fd_pr__res_high_po w=0.69 l=80
-xcva vcas_a vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, 0.15 us with the segments
+xcva1 vcas_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pf in two plates, 0.55 us with the segments
+xcva2 vcas_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ a steered gate then pulls its own rail down by about 25 mv, not 90
 
 * iout_a: gate drivers, finger 1 on the sink line
 xmga1p ga_pin1 sinkb_a vcas_a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, since a regular pfet with 1 v across it barely conducts at ss, -40 c; off at vgs +0.6 v
@@ -90,7 +91,8 @@ xrvb1 ibias vcb1 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrvb2 vcb1 vcb2 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrvb3 vcb2 vcb3 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrvb4 vcb3 vcas_b vss sky130_fd_pr__res_high_po w=0.69 l=80
-xcvb vcas_b vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvb1 vcas_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvb2 vcas_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * iout_b: gate drivers
 xmgb1p gb_pin1 sinkb_b vcas_b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -132,7 +134,8 @@ xrvc1 ibias vcc1 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrvc2 vcc1 vcc2 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrvc3 vcc2 vcc3 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrvc4 vcc3 vcas_c vss sky130_fd_pr__res_high_po w=0.69 l=80
-xcvc vcas_c vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvc1 vcas_c vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvc2 vcas_c vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * iout_c: gate drivers
 xmgc1p gc_pin1 sinkb_c vcas_c vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -174,7 +177,8 @@ xrvd1 ibias vcd1 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrvd2 vcd1 vcd2 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrvd3 vcd2 vcd3 vss sky130_fd_pr__res_high_po w=0.69 l=80
 xrvd4 vcd3 vcas_d vss sky130_fd_pr__res_high_po w=0.69 l=80
-xcvd vcas_d vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvd1 vcas_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcvd2 vcas_d vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * iout_d: gate drivers
 xmgd1p gd_pin1 sinkb_d vcas_d vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -378,6 +378,7 @@ def mirror(layout, cells):
 # rodwell_cascode
 
 STRIP_PITCH = 2.2
+RISER_PITCH = 0.9
 
 
 class Device:
@@ -459,8 +460,8 @@ def cascode(layout, cells):
             placed[name] = device
         x = device.right + 0.6
     x_diode_riser = x + 0.4
-    x_gate_risers = x_diode_riser + 0.6
-    x = x_gate_risers + 0.6 * 16 + 1.0
+    x_gate_risers = x_diode_riser + RISER_PITCH
+    x = x_gate_risers + RISER_PITCH * 16 + 1.0
     wells, group_end = [], {}
     for group in groups_x:
         members = [name for name in logic if group_of(name) == group]
@@ -583,9 +584,19 @@ def cascode(layout, cells):
                 group = "logic_" + group
             lower.via(net, x_riser[group])
             upper.drop(net, x_riser[group], lower.y[net] - 0.16, 0.26)
-            x_riser[group] += 0.6
+            x_riser[group] += RISER_PITCH if net[0] == "g" else 0.6
             if net[0] == "g":
                 x_riser.update({output: x_riser[group] for output in outputs})
+
+    # grounded met1 between the gate risers and beside the ibias riser. side by side over the row, a riser
+    # rising by a volt kicked the floating gate next to it by 0.1 v, and the unit drain below followed it
+    gate_nets = [net for output in outputs for net in gate_lines[output]]
+    y_low = min(lower.y[net] for net in gate_nets) - 0.2
+    y_high = max(upper.y[net] for net in gate_nets) + 0.2
+    for index in range(17):
+        x_shield = x_diode_riser + RISER_PITCH * (index + 0.5)
+        box(top, MET1, x_shield - 0.07, y_low, x_shield + 0.07, y_high)
+        lower.via("vss", x_shield)
     x = max(x_riser.values())
     x_risers_end = x
 
@@ -717,7 +728,7 @@ def main():
     for kind, drain, gate, source, w, l in cascode_devices().values():
         devices[device_cell(kind, w, l)] = (kind, dict(w=w, l=l, **cascode_fet))
     devices["cascode_mim_bias"] = ("cap_mim_m3_1", dict(w=30, l=30, nx=2))
-    devices["cascode_mim_rail"] = ("cap_mim_m3_1", dict(w=22, l=22))
+    devices["cascode_mim_rail"] = ("cap_mim_m3_1", dict(w=30, l=30, nx=2))
     paths = generate(devices, BUILD / "devices")
 
     layout = db.Layout()
