@@ -5,8 +5,9 @@ Each entry is a failure met while designing, with its cause and the fix. The
 figures come from block simulations run while designing, outside CI, at the
 corner named, except where a whole run is named. Limits
 that stay unmet after three attempts are recorded here with each attempt. One
-project row, mode_change_excursion, is unmet on the extracted core, and its
-attempts are the entries headed "Mode change".
+project row, mode_change_excursion, stayed unmet on the extracted core for
+three attempts and was met by the fourth. Its attempts are the entries headed
+"Mode change".
 
 Comparator offset from kickback
   With a strong tail (W/L 4/0.15) the StrongARM latch showed 18 mV of
@@ -308,3 +309,31 @@ Mode change: the cascode bias sagging under the steered gates
   1.16% at slow, 1.04% at fast, 0.80% at typical and 0.67% at
   fast_mos_high_res (``signoff sim signoff/rodwell_bias.toml modechange``
   at each corner). The figure of the whole run is in the datasheet.
+
+Mode change: neighbouring gate risers and the rail's own sag
+  The third attempt's figure on the extracted core was not the sag of ibias
+  alone. At slow, iout_b moved +1.34% for about 30 ns when iout_a turned off,
+  while iout_d moved 0.5%. The sixteen gate lines rise from the lower tracks
+  to the upper ones in one column at 0.6 um pitch, and neighbouring risers
+  couple by 3 to 8 fF. While a pin gate floats, waiting for its slow
+  pull-down, the rising dump gate beside it kicked it up by 120 mV, and the
+  unit drains of iout_a followed by 100 mV. When the pin gate was pulled
+  down they fell 160 mV within 20 ns, and in the extracted mirror each of
+  those drains couples by 1.4 to 2.7 fF to the unit source of iout_b, so
+  iout_b's units briefly conducted more. Removing the couplings between gate
+  lines from the extracted netlist left 0.41% for that event. The risers now
+  sit at 0.9 um pitch with grounded met1 between them and beside the ibias
+  riser, which gave 0.74% at slow but 1.21% at slow_mos_low_res and 1.08% at
+  fast. There the other outputs fell about 0.2 us after iout_a turned on. The
+  newly charged pin gates pulled their own 1 pF rail down by 86 mV, the unit
+  devices of iout_a went into triode, and the gate line and ibias sagged
+  with them. Four times the rail capacitance had not helped in the third
+  attempt because the riser spike was larger. Each rail now has 3.6 pF of
+  MiM, two plates of 30 x 30 um like the bias capacitor, placed in the free
+  room beside it, which cuts the rail's own sag to about a quarter. The
+  block is 5.1 um wider, from the riser pitch. Figures on the extracted core
+  (fourth attempt, ``signoff sim signoff/rodwell_bias.toml modechange
+  --corner C --samples 0``): 0.60% at typical, 0.66% at slow, 0.38% at
+  fast, 0.58% at slow_mos_low_res and 0.44% at fast_mos_high_res. ibias now
+  charges about 10 pF more through its 1 uA diode current, which delays the
+  outputs at slow by about 12 us after power-up.
