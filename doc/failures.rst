@@ -335,5 +335,6 @@ Mode change: neighbouring gate risers and the rail's own sag
   (fourth attempt, ``signoff sim signoff/rodwell_bias.toml modechange
   --corner C --samples 0``): 0.60% at typical, 0.66% at slow, 0.38% at
   fast, 0.58% at slow_mos_low_res and 0.44% at fast_mos_high_res. ibias now
-  charges about 10 pF more through its 1 uA diode current, which delays the
-  outputs at slow by about 12 us after power-up.
+  charges about 10 pF more from its 1 uA at power-up, so the startup bench
+  at slow reads 26.5 us sinking and 35.0 us sourcing, 12 us more than
+  before, against 50 us.
