@@ -67,12 +67,15 @@ sim: build layout
 trim: build layout
 	for corner in typical slow fast; do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done
 
-# every bench once at the crossings of the ranges, outside CI
+# every bench once at the crossings of the ranges, the six crossings side by side, outside CI
 crossings: build layout
-	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(BENCHES) mirror cascode startup_release vbg_down \
-	    --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
-	done
+	rm -rf build/crossings && mkdir -p build/crossings
+	status=0; pids=""; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(BENCHES) mirror cascode converter startup_release vbg_down \
+	    --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CROSSINGS); do tail -n 1 build/crossings/$$corner.log; done; exit $$status
 	$(PYTHON) doc/crossings.py build/crossings
 
 # every bench of the whole circuit on the schematic, at every corner without mismatch, recorded in
@@ -87,16 +90,20 @@ vbg-down: build layout
 	  signoff sim benches/crossings.toml vbg_down --corner $$corner --samples 0 --out build/vbg_down/$$corner || exit 1; \
 	done
 
-# every configuration in signoff/ at once beside the tests of the measurement code, each log printed whole when
-# all have ended, then the datasheet and the pending list whatever the verdict
+# the whole circuit's configuration on eight workers, beside the blocks' and the macro's one after another on two and
+# the tests of the measurement code, so that about ten simulations at most share the machine's memory; each log
+# is printed whole when all have ended, then the datasheet and the pending list whatever the verdict
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 test: build layout rtl-test
 	rm -rf build/test && mkdir -p build/test
 	status=0; pids=""; \
+	signoff run $(CONFIG) -j 8 > build/test/rodwell_bias.log 2>&1 & pids="$$pids $$!"; \
+	( blocks=0; for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j 2 > build/test/$$(basename $$config .toml).log 2>&1 || blocks=1; done; \
+	  exit $$blocks ) & pids="$$pids $$!"; \
 	$(PYTHON) -m pytest -q -n 4 tests > build/test/pytest.log 2>&1 & pids="$$pids $$!"; \
-	for config in $(CONFIGS); do \
-	  signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in build/test/pytest.log $(CONFIGS:signoff/%.toml=build/test/%.log); do cat $$log; done; \
 	$(MAKE) datasheet || status=1; \

@@ -42,8 +42,8 @@ let iref_loop = op1.iref_loop
 let top_loop = op1.top_loop
 let pgate_loop = op1.pgate_loop
 
-* a string current far from 5 uA, or an iref that is not sunk, is a broken circuit
-if string_current gt 4e-6 and string_current lt 6e-6 and iref_loop gt 1e-6
+* a string current far outside the untrimmed spread about 5 uA, or an iref that is not sunk, is a broken circuit
+if string_current gt 2.5e-6 and string_current lt 10e-6 and iref_loop gt 1e-6
   let copy_error_pct = 100 * (iref_loop / string_current - 1)
   let string_ua = 1e6 * string_current
   let iref_ua = 1e6 * iref_loop

@@ -5,10 +5,10 @@ rodwell-bias mode change: iout_a turned off, on, to source and back in each rang
 
 * range and mode lines with their transient sequence; the dc levels serve the trim search
 * iout_b sinks, iout_c sources and iout_d sinks throughout
-vrange_set range_set 0 dc 0 pwl(0 1 160u 1 160.005u 0 310u 0 310.005u 1)
-vsink0_set sink0_set 0 dc 1 pwl(0 1 40u 1 40.005u 0 70u 0 70.005u 1 100u 1 100.005u 0 130u 0 130.005u 1
-+ 190u 1 190.005u 0 220u 0 220.005u 1 250u 1 250.005u 0 280u 0 280.005u 1)
-vsource0_set source0_set 0 dc 0 pwl(0 0 100u 0 100.005u 1 130u 1 130.005u 0 250u 0 250.005u 1 280u 1 280.005u 0)
+vrange_set range_set 0 dc 0 pwl(0 1 190u 1 190.005u 0 340u 0 340.005u 1)
+vsink0_set sink0_set 0 dc 1 pwl(0 1 70u 1 70.005u 0 100u 0 100.005u 1 130u 1 130.005u 0 160u 0 160.005u 1
++ 220u 1 220.005u 0 250u 0 250.005u 1 280u 1 280.005u 0 310u 0 310.005u 1)
+vsource0_set source0_set 0 dc 0 pwl(0 0 130u 0 130.005u 1 160u 1 160.005u 0 280u 0 280.005u 1 310u 1 310.005u 0)
 vsink1_set sink1_set 0 dc 1 pwl(0 1)
 vsource1_set source1_set 0 dc 0 pwl(0 0)
 vsink2_set sink2_set 0 dc 1 pwl(0 0)
@@ -67,7 +67,7 @@ alter rload_b = 1e12
 alter rload_c = 1e12
 alter rload_d = 1e12
 save i(vtester) i(vmeter_b) i(vmeter_c) i(vmeter_d)
-tran 0.05u 340u 0 0.1u
+tran 0.05u 370u 0 0.1u
 
 * pin currents, positive while sinking
 let current_a = -i(vtester)
@@ -88,7 +88,7 @@ let out = 0
 let scale = 0
 let late = 0
 let moved = 0
-foreach event 400 700 1000 1300 1604 1900 2200 2500 2800 3104
+foreach event 700 1000 1300 1600 1904 2200 2500 2800 3100 3404
   let start = 1e-6*floor($event/10)
   let stop = start + 29u
   let changed = $event - 10*floor($event/10)

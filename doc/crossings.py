@@ -89,7 +89,7 @@ def main():
         "slow_mos_low_res at -40 C and fast_mos_high_res at 125 C, are also corners of",
         "signoff/rodwell_bias.toml, so every row runs there in CI as well.",
         "",
-        f"Every figure below comes from one ``make crossings`` run on {tree}, finished {when:%Y-%m-%d %H:%M} UTC,",
+        f"Every figure below comes from ``make crossings`` on {tree}, finished {when:%Y-%m-%d %H:%M} UTC,",
         "with every block drawn and extracted by the project's layout scripts (capacitance only).",
         "",
         "Corners",

@@ -298,9 +298,13 @@ Fifth review
        and extraction is capacitance only, so metal's temperature coefficient
        adds drift that no simulation shows.
      - Minor, unseen drift.
-     - Wide, short straps on the R_ref path in the redrawn mirror, with the
-       estimate in the README's layout notes.
-     - layout notes; drift rows.
+     - Wide, short straps on the R_ref path in the redrawn mirror. The metal
+       in series with every degeneration and string resistor of the drawn
+       blocks (mirror, converter, cascode bias, source) is estimated from the
+       drawn track lengths in the README (Drawn IP, "Metal in series with the
+       resistors"); each stays under 0.25% of its resistor and under 0.1% of
+       drift.
+     - README's metal table; drift rows on the extracted blocks.
    * - R18
      - An output switched on or off by cutting its fingers takes its unit
        devices out of weak inversion and puts about 120 fC on the mirror's
@@ -337,10 +341,13 @@ Fifth review
      - Once a block is drawn, a circuit fault that patches only its schematic
        reaches no row.
      - The faults check fails.
-     - A fault in a drawn block patches its schematic and layout/core.py
-       together, with build = "make layout" (steering_one_phase). The PMOS
-       reference fault patches rodwell_source, which stays schematic.
-     - faults check in signoff/rodwell_bias.toml.
+     - Every block is drawn, so every circuit fault (iref_four_units,
+       comparator_output_inverted, pmos_reference_three_units,
+       steering_one_phase) patches its block's schematic and layout/core.py
+       together, with build = "make layout". LVS matches under each, so a row
+       catches it; only unit_leg_finger_short, a slip of the layout alone, is
+       caught by LVS.
+     - faults check in signoff/rodwell_bias.toml and rodwell_mirror.toml.
    * - R22
      - A fault that leaves the feeders on in sink-only mode only raises the
        supply current, well inside its limit.

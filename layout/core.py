@@ -270,26 +270,9 @@ def mirror(layout, cells):
     box(top, MET3, x_gate - 0.2, y_rail1, x_gate + 0.2, y_rail2)
 
     # high_po strips
-    chain = {}
-    for index, name in enumerate(strips):
-        x = x_strips + index * HIGH_PO_PITCH
-        top.insert(db.DCellInstArray(high_po.cell_index(), db.DTrans(db.DVector(x, y_strips))))
-        if name == "dummy":
-            upper_net, lower_net = "vss", "vss"
-        elif name == "ref":
-            upper_net, lower_net = "sref", "rref"
-        else:
-            order = chain[name] = chain.get(name, 0) + 1
-            nodes = [f"s{name}"] + [f"m{step}_{name}" for step in range(1, 6)] + ["vss"]
-            if order % 2:
-                upper_net, lower_net = nodes[order - 1], nodes[order]
-            else:
-                upper_net, lower_net = nodes[order], nodes[order - 1]
-        upper.drop(upper_net, x, y_strips + HIGH_PO_HEAD)
-        bottom.drop(lower_net, x, y_strips - HIGH_PO_HEAD)
-
-    # one p+ implant over the whole array, since the strips' own implants leave gaps under psdm.1
-    box(top, PSDM, x_strips - 0.455, y_strips - 42.19, x_strips + (len(strips) - 1) * HIGH_PO_PITCH + 0.455, y_strips + 42.19)
+    strip_array(top, high_po, x_strips, y_strips, strips, upper, bottom,
+                lambda name: [f"s{name}"] + [f"m{step}_{name}" for step in range(1, 6)] + ["vss"],
+                {"dummy": ("vss", "vss"), "ref": ("sref", "rref")})
 
     # generic_po pieces of r_ref in series, dummies at both ends
     nodes = ["rref"] + [f"g{step}" for step in range(1, 8)] + ["vss"]
@@ -414,6 +397,30 @@ def via_stack(cell, x, y, top_layer):
     if top_layer == MET4:
         box(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         box(cell, MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def strip_array(top, cell, x_strips, y_strips, strips, upper, lower, chain_nodes, fixed):
+    """res_high_po strips on one pitch, each named chain zig-zagging between the upper and lower tracks in the
+    order its strips stand, and the fixed strips on their own nets"""
+    chain = {}
+    for index, name in enumerate(strips):
+        x = x_strips + index * HIGH_PO_PITCH
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y_strips))))
+        if name in fixed:
+            upper_net, lower_net = fixed[name]
+        else:
+            order = chain[name] = chain.get(name, 0) + 1
+            nodes = chain_nodes(name)
+            if order % 2:
+                upper_net, lower_net = nodes[order - 1], nodes[order]
+            else:
+                upper_net, lower_net = nodes[order], nodes[order - 1]
+        upper.drop(upper_net, x, y_strips + HIGH_PO_HEAD)
+        lower.drop(lower_net, x, y_strips - HIGH_PO_HEAD)
+
+    # one p+ implant over the whole array, since the strips' own implants leave gaps under psdm.1
+    box(top, PSDM, x_strips - 0.455, y_strips - 42.19, x_strips + (len(strips) - 1) * HIGH_PO_PITCH + 0.455,
+        y_strips + 42.19)
 
 
 def cascode_devices():
@@ -1560,23 +1567,9 @@ def source(layout, cells):
     tap_bar(top, x_well_right + 1.4, y_devices - 0.6, x_ring_right, y_devices - 0.6, metal=False, inset=0.6)
 
     # strips, three of each unit on either side of the centre, joined through the tracks
-    chain = {}
-    for index, name in enumerate(strips):
-        x = x_strips + index * HIGH_PO_PITCH
-        top.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(db.DVector(x, y_strips))))
-        if name == "dummy":
-            upper_net, lower_net = "vss", "vss"
-        else:
-            order = chain[name] = chain.get(name, 0) + 1
-            nodes = [f"s{name}"] + [f"s{name}_{step}" for step in range(1, 6)] + ["vdd"]
-            if order % 2:
-                upper_net, lower_net = nodes[order - 1], nodes[order]
-            else:
-                upper_net, lower_net = nodes[order], nodes[order - 1]
-        upper_strips.drop(upper_net, x, y_strips + HIGH_PO_HEAD)
-        lower_strips.drop(lower_net, x, y_strips - HIGH_PO_HEAD)
-    box(top, PSDM, x_strips - 0.455, y_strips - 42.19, x_strips + (len(strips) - 1) * HIGH_PO_PITCH + 0.455,
-        y_strips + 42.19)
+    strip_array(top, strip, x_strips, y_strips, strips, upper_strips, lower_strips,
+                lambda name: [f"s{name}"] + [f"s{name}_{step}" for step in range(1, 6)] + ["vdd"],
+                {"dummy": ("vss", "vss")})
 
     # cascode bias chain: seven strips in series by jumpers at alternate ends, vdd at the top of the first
     for index, name in enumerate(bias_strips):

@@ -227,25 +227,27 @@ project, and must fail a row that passes without it.
 
 | Fault | Where | Caught by |
 |---|---|---|
-| iref_four_units: the reference leg's PMOS copy has four units, not five | converter (schematic) | trim_code_margin |
-| comparator_output_inverted: the output buffer is driven from hold, not holdb | comparator (schematic) | function_typical |
-| pmos_reference_three_units: the PMOS reference of the sourcing range has three units, not four | rodwell_source (schematic) | source_function, every sourcing output about 34% high |
+| iref_four_units: the reference leg's PMOS copy has four units, not five | rodwell_converter (drawn, with build = make layout) | trim_code_margin |
+| comparator_output_inverted: the output buffer is driven from hold, not holdb | rodwell_comparator (drawn, with build = make layout) | function_typical |
+| pmos_reference_three_units: the PMOS reference of the sourcing range has three units, not four | rodwell_source (drawn, with build = make layout) | source_function, every sourcing output about 34% high |
 | steering_one_phase: the dump-side gate driver of finger 1 of iout_a takes the pin side's lines | rodwell_cascode (drawn, with build = make layout) | function_typical |
 | unit_leg_finger_short: leg b1 drawn with three fingers | layout/core.py | lvs of rodwell_mirror (W=30 in the layout, 40 in the schematic) |
 | sar_polarity: the SAR keeps a bit on the inverse of comp_out | rtl/rodwell_trim.sv | logic_bench |
 
-layout/core.py places and wires the cascode block from the devices and nets
-of ip/rodwell_cascode.spice, so the steering fault patches the schematic and
-`make layout` draws the same slip. LVS still matches, and the extracted rows
-see the output sink and dump at once.
+Every circuit fault sits in a drawn block, so each patches the block's
+schematic and layout/core.py together and `make layout` draws the same slip.
+LVS still matches under each of them, so a row of the specification catches
+it, not LVS; only unit_leg_finger_short, a slip of the layout alone, is
+caught by LVS. layout/core.py places and wires the cascode block from the
+devices and nets of ip/rodwell_cascode.spice.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | the whole circuit trimmed by its own logic at the typical corner, printing the code and every output in both ranges, sinking and sourcing |
-| `make layout` | draws the mirror and cascode blocks into build/layout |
-| `make pex` | extracts the drawn blocks (capacitance only) into build/extracted |
+| `make layout` | draws the six blocks and the macro, with its LEF, into build/layout |
+| `make pex` | extracts the blocks and the macro (capacitance only) into build/extracted |
 | `make test` | what CI runs: the layout, the RTL testbench, the tests of the benches' measurement code, `signoff run` on every configuration in signoff/, the datasheet, and the pending list |
 
 `make trim` runs the trim bench at the three corners with its mismatch
@@ -255,7 +257,12 @@ compares the model with the transistors at one corner (CORNER=slow for
 another), `make logic` runs the logic bench and the reset test, and
 `make flow` the OpenROAD flow. `make datasheet` writes doc/datasheet.rst and
 its plots from the last whole run in build/signoff, running the model for the
-long sweeps and the extracted rows again on the schematic.
+long sweeps. Three sweeps run outside CI and are recorded: `make schematic`
+runs every bench on the schematic at every corner into
+doc/schematic_values.csv, the datasheet's schematic column; `make crossings`
+runs every bench at the crossings of the ranges and writes
+doc/crossings.rst; `make vbg-down` runs the whole circuit with vbg held at
+0 V at every corner.
 ip/rodwell_mirror.py and ip/rodwell_source.py type out the two regular
 netlists beside them.
 
@@ -277,36 +284,83 @@ specification that is not built yet.
 | model | rodwell_bias_model.sv, the real-number model of the pin currents |
 | tb | the SAR's own testbench, the logic bench around the model and the reset test |
 | flow | the OpenROAD configuration, constraints and script of rodwell_trim |
-| layout | core.py, the klayout.db script of the drawn core |
+| layout | core.py, the klayout.db script of the six blocks, and top.py, which places them in the macro and writes its LEF |
 | benches | the ngspice decks, their shared fixture, the DC trim search, the model and logic benches, and the crossings' configuration |
-| signoff | the models configuration of the whole circuit, the copied limits, one analog configuration a drawn block, and the pending list |
+| signoff | the models configuration of the whole circuit, the copied limits, one analog configuration a drawn block and one for the macro, and the pending list |
 | tests | tests of the benches', flow's and datasheet's measurement code, with their stand-in inputs, and the planted faults |
-| doc | the datasheet and its generator, design review table, design failures, crossings of the ranges, and the plots |
+| doc | the datasheet and its generator with its recorded schematic sweep, design review table, design failures, crossings of the ranges and their generator, and the plots |
 
-## Drawn core
+## Drawn IP
 
-layout/core.py draws the mirror and cascode blocks with klayout.db. The
+layout/core.py draws every block with klayout.db, one cell a block. The
 devices are the kit's own, made by Magic's device generators, and the script
-places and wires them on fixed tracks.
+places and wires them on fixed tracks. layout/top.py reads the six blocks'
+GDS and places them in one macro, rodwell_bias.
 
 | Block | Drawing |
 |---|---|
+| rodwell_converter | the OTA's input pair and its load each as a common-centroid quad with dummies; the PMOS copies (pass, iref, ibias, isense) as two fingers of W=50 L=20 a unit in two common-centroid rows, the second turned end for end, with dummies at both ends; the tail-bias copies with their interleaved degeneration strips; the string's body and step strips in one array with dummy strips; the Miller capacitor (MiM) and its nulling strip; switches and inverters in their own row; ptap guard ring |
+| rodwell_startup | the sense pair (xsense, xcompare) between two dummies with the pgate pull-down (xkick) beside them, the four-device pull-up stack in its nwell above; vdd and vss on met4 straps across the block |
+| rodwell_comparator | the input pair as a cross-coupled quad with dummies, the StrongARM latch mirrored about one centre line, the logic apart; vdd and vss on met4 straps |
 | rodwell_mirror | 27 devices of four W=10 L=2 fingers in one common-centroid array with the reference pair at the centre and the four outputs' legs and the feeders placed symmetrically about it, a dummy at the end of every row; the res_high_po strips of the 25 legs and R_ref in one interleaved array with dummy strips; the res_generic_po pieces of R_ref in their own array with dummies; six MiM plates on the gate line; ptap guard ring |
-| rodwell_cascode | the 20 steering pairs interleaved by output and the five feeder cascodes in one row between dummies, each pair's sources joined in the middle; the bias diode and its strips beside them; gate drivers, inverters and the output rails outside the matched row, with vss shields between the gate lines and the logic tracks; ptap guard ring |
+| rodwell_cascode | the 20 steering pairs interleaved by output and the five feeder cascodes in one row between dummies, each pair's sources joined in the middle and taken up to met4 for the mirror's legs; the bias diode and its strips beside them; gate drivers, inverters and the output rails with their MiM outside the matched row, grounded met1 between the gate risers and vss shields between the gate lines and the logic tracks; ptap guard ring |
+| rodwell_source | the PMOS reference of four units and the 20 output fingers in one common-centroid array with dummies, each unit two W=30 L=5 halves, their degeneration strips interleaved as in the mirror; the cascodes and switch pairs by output, each output's switch lines in a group of their own behind a vss shield; nwell ring |
 
-Both pass the kit's KLayout DRC deck and Magic's full rules with no error, and
-LVS (Magic and netgen) matches. `make layout` writes the GDS under
-build/layout and `make pex` the extracted netlists. Neither is committed.
-doc/rodwell_mirror.png and doc/rodwell_cascode.png are drawn from the GDS by
-`layout/core.py --png`.
+Every block passes the kit's KLayout DRC deck and Magic's full rules with no
+error, and LVS (Magic and netgen) matches, in its own configuration in
+signoff/. Each block's ports are labelled at its edge on met2 or above, so
+that the macro reaches them on straight straps. `make layout` writes the
+GDS of the blocks and the macro, with the macro's LEF, under build/layout,
+and `make pex` the extracted netlists. Neither is committed. The pictures in
+doc are drawn from the GDS by `layout/core.py --png` and
+`layout/top.py --png`.
+
+### The macro
+
+layout/top.py places the blocks in one row of columns: the start-up above
+the comparator, then the converter, then the cascode block with the mirror
+turned over above it, then the source block. Each port leaves its block
+sideways on a straight strap to a met3 column in the gap beside it, which
+runs down to one met4 track a net in the channel below the blocks. The
+cascode's 25 leg ports rise on met4 straight into the mirror's drain tracks.
+Each block's vdd and vss reach a vss ring (met1) and a vdd ring (met2) around
+the macro, on met5 straps or on the block's own met3 rail carried straight
+down. Every pin is a met3 rectangle on the lower edge. The LEF abstract,
+build/layout/rodwell_bias.lef, is a CLASS BLOCK with its pins and every
+other piece of metal (li1 to met5) as obstructions.
+signoff/rodwell_macro.toml lists the macro's top cell alone, so its DRC, LVS
+and extraction see the wiring between the blocks, and its one row trims the
+whole circuit on the macro's own extraction at typical.
+
+| Pin | Layer | Function |
+|---|---|---|
+| vdd, vss | met3, 1 um | supply, from the rings |
+| vbg | met3 | 1.2 V from the bandgap |
+| iout_a to iout_d | met3 | the four outputs |
+| range, sink0 to sink3, source0 to source3 | met3 | decoded mode lines from rodwell_trim |
+| code0 to code4, half | met3 | trim code from rodwell_trim |
+| trim_ref | met3 | 0.8 V comparison level |
+| comp_clk, comp_en, comp_out | met3 | comparator clock, enable and decision, to and from rodwell_trim |
+
+The macro is 1292.6 x 497.2 um (0.643 mm2), as `make layout` draws it; most of
+its area is the converter's and the source block's resistor arrays.
+
+### Metal in series with the resistors
 
 Extraction is capacitance only, so the metal in series with the degeneration
-resistors is estimated from the drawn track lengths rather than simulated.
-The R_ref path runs on 1.5 um tracks and carries about 100 ohm of metal
-(0.25% of R_ref), about 60 ohm of it in the seven jumpers of the
-res_generic_po chain. Each unit leg carries about 250 ohm (0.11% of R_unit).
-Both shift the output by a fixed amount that the trim removes. With about
-3900 ppm/K for the metal they move the drift by under 0.1% at 125 C.
+and string resistors is estimated from the drawn track lengths rather than
+simulated. Each shifts the output by a fixed amount that the trim removes,
+and with about 3900 ppm/K for the metal moves the drift by the amounts below.
+
+| Path | Metal | Share | Drift at 125 C |
+|---|---|---|---|
+| R_ref (mirror) | about 100 ohm on 1.5 um tracks, 60 ohm of it in the seven jumpers of the res_generic_po chain | 0.25% of R_ref | under 0.1% |
+| unit leg (mirror) | about 250 ohm | 0.11% of R_unit | under 0.1% with R_ref |
+| string at code 31 (converter) | about 140 ohm: 82 in the 34 strip jumpers, 45 in the vss return | 0.04% of 325 kohm | about 0.02% |
+| string at code 0 (converter) | about 120 ohm, besides the switches' 49 ohm each in the schematic | 0.06% of 185 kohm | about 0.02% |
+| tail-bias strips (converter) | about 150 ohm a chain | 0.04% of 360 kohm | negligible |
+| PMOS unit leg (source) | 284 to 446 ohm, reference units 294 ohm on average | 0.13 to 0.20% of 226 kohm | under 0.03%, from the 35 to 150 ohm between reference and finger |
+| common vdd feed (source) | about 165 ohm carrying the 25 uA of the strips, 4 mV shared by reference and fingers | none | none |
 
 ## Departures from the specification's description
 
