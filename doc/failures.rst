@@ -383,7 +383,12 @@ Macro: two grid functions in the layout script
   converter's string strips 5 nm off their own p+ implant boxes, and the
   converter failed psdm.1 at 38 places (``signoff run
   signoff/rodwell_converter.toml --only drc``). The comparator's function is
-  now snap_up, and every block passes DRC and LVS again.
+  now snap_up, and every block passes DRC and LVS again. The same slip
+  came back with the cascode's riser pitch: the comparator's RISER_PITCH of
+  0.8 um replaced the cascode's 0.9 um, which left its grounded met1 between
+  the gate risers 0.11 um from the riser vias (m1.2 at 33 places, ``signoff
+  run signoff/rodwell_cascode.toml --only drc``). The comparator's constant
+  is now ROW_RISER_PITCH.
 
 Macro: the trim transient stalled at the relay edge
   On the macro's own flat extraction the trim bench stopped at 462 us, where

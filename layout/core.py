@@ -1023,7 +1023,7 @@ def converter(layout, cells):
 # pfet row in an nwell, with met2 channels below, between and above the rows and met3 risers between the channels
 
 ROW_GAP = 0.6
-RISER_PITCH = 0.8
+ROW_RISER_PITCH = 0.8
 
 
 def gate_pad(cell):
@@ -1139,9 +1139,9 @@ def draw_rows(top, cells, devices, rows, orders, risers, x_free, ports):
         if len(names) > 1:
             spans = [channels[name].span[net] for name in names]
             wanted.append((sum(low + high for low, high in spans) / (2 * len(spans)), net, names))
-    x_riser = x_free - RISER_PITCH
+    x_riser = x_free - ROW_RISER_PITCH
     for x, net, names in sorted(wanted):
-        x_riser = snap_up(max(x, x_riser + RISER_PITCH))
+        x_riser = snap_up(max(x, x_riser + ROW_RISER_PITCH))
         drawn.append((net, x_riser, names))
     # the via2 pads keep to the track's width, since a pad standing out beside a via1 pad leaves a notch
     for net, x, names in drawn:
