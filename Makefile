@@ -8,7 +8,7 @@ BENCHES := trim drift line rout compliance startup loop supply comparator leakag
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply slow_mos_low_res slow_mos_low_res_hot \
              fast_mos_high_res fast_mos_high_res_cold
 
-.PHONY: all build layout pex sim trim crossings schematic vbg-down rtl-test model-check logic flow datasheet test clean
+.PHONY: all build layout pex sim trim crossings schematic mismatch vbg-down rtl-test model-check logic flow datasheet test clean
 
 all: build layout
 
@@ -82,7 +82,13 @@ crossings: build layout
 # doc/schematic_values.csv for the datasheet's schematic column; outside CI
 schematic: build
 	signoff sim $(CONFIG) $(BENCHES) --schematic --samples 0 --out build/schematic
-	$(PYTHON) doc/datasheet.py --record-schematic build/schematic
+	$(PYTHON) doc/datasheet.py --record schematic_values.csv build/schematic
+
+# the project's mismatch rows of the whole circuit, 30 samples a corner, recorded in doc/mismatch_values.csv for the
+# datasheet; outside CI, since they would take make test past 30 minutes
+mismatch: build layout
+	signoff sim benches/mismatch.toml drift loop -j 8 --out build/mismatch
+	$(PYTHON) doc/datasheet.py --record mismatch_values.csv build/mismatch
 
 # the outputs while vbg is held at 0 V, at every corner, outside CI
 vbg-down: build layout

@@ -84,20 +84,18 @@ half a step.
 ## Results
 
 Every row of the specification is met on all four outputs, sinking and
-sourcing, except the project's own mode_change_excursion row, which stands in
-signoff/pending with its best figure after three recorded attempts (Design
-failures, "Mode change"). rodwell_mirror and rodwell_cascode end SIGNOFF
-PASS, and rodwell_bias ends SIGNOFF OPEN on that row alone. The figures below
-are those of the whole `make test` named in doc/datasheet.rst (its run R1),
-which gives every row with its corner, view and run, the schematic figure
+sourcing, and every configuration in signoff/ ends SIGNOFF PASS. The figures
+below are those of the whole `make test` named in doc/datasheet.rst (its run
+R1 and the blocks' runs beside it), which gives every row with its
+conditions, its least, typical and largest figure, the schematic figure
 beside the extracted one, the supply current in every mode and the
-characteristic curves. The mirror and cascode blocks are drawn by
-layout/core.py and every row simulates their extracted netlists (capacitance
-only). The converter, start-up, comparator and source block stay schematic,
-with estimated wire loads, so the view "extracted core" means the two drawn
-blocks extracted and the other four schematic. The corners are those of the
-locked limits, typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and
-cap high) and fast (ff, 125 C, 1.98 V, res and cap low), and two of the
+characteristic curves. All six blocks are drawn by layout/core.py, and every
+row of the whole circuit simulates all six extracted (capacitance only), so
+the view "extracted blocks" means the whole circuit with every block as
+drawn. The macro's own configuration trims the whole circuit once more on
+the extraction of the assembled macro. The corners are those of the locked
+limits, typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap
+high) and fast (ff, 125 C, 1.98 V, res and cap low), and two of the
 project's own that pair the transistors against the resistors:
 slow_mos_low_res (ss, -40 C, 1.62 V, res and cap low) and fast_mos_high_res
 (ff, 125 C, 1.98 V, res and cap high).
@@ -257,12 +255,22 @@ compares the model with the transistors at one corner (CORNER=slow for
 another), `make logic` runs the logic bench and the reset test, and
 `make flow` the OpenROAD flow. `make datasheet` writes doc/datasheet.rst and
 its plots from the last whole run in build/signoff, running the model for the
-long sweeps. Three sweeps run outside CI and are recorded: `make schematic`
-runs every bench on the schematic at every corner into
-doc/schematic_values.csv, the datasheet's schematic column; `make crossings`
-runs every bench at the crossings of the ranges and writes
-doc/crossings.rst; `make vbg-down` runs the whole circuit with vbg held at
-0 V at every corner.
+long sweeps. Four sweeps run outside CI and are recorded:
+
+| Command | What it records |
+|---|---|
+| `make mismatch` | the project's own mismatch rows of the whole circuit (loop_dc_phase, drift_mismatch and its stretch, source_drift_mismatch), 30 samples a corner, from benches/mismatch.toml into doc/mismatch_values.csv |
+| `make schematic` | every bench on the schematic at every corner without mismatch, into doc/schematic_values.csv, the datasheet's schematic column |
+| `make crossings` | every bench at the six crossings of the ranges, into doc/crossings.rst |
+| `make vbg-down` | the outputs with vbg held at 0 V at nine corners, quoted in the datasheet |
+
+The mismatch rows of the project left CI when every block came to be
+simulated extracted: one trim run at typical took 42 s of CPU with every
+block extracted against 14 s on the schematic (ngspice run alone on the
+deck that signoff wrote), and with their 150 runs make test would pass
+30 minutes. The
+specification's own mismatch rows (trimmed_error and its sourcing twin,
+comparator_offset) and every other row stay in CI.
 ip/rodwell_mirror.py and ip/rodwell_source.py type out the two regular
 netlists beside them.
 
