@@ -100,51 +100,63 @@ project's own that pair the transistors against the resistors:
 slow_mos_low_res (ss, -40 C, 1.62 V, res and cap low) and fast_mos_high_res
 (ff, 125 C, 1.98 V, res and cap high).
 
-| Row | Limit | Worst figure | Where | View |
-|---|---|---|---|---|
-| function_typical | at most 3% | 0.751% | typical | extracted core |
-| function_corners | at most 3% | 0.916% | slow | extracted core |
-| trimmed_error | at most 3% | 1.984% | slow at 27 C and 1.8 V, mismatch sample 5 of 30 | extracted core |
-| drift | at most 5% (stretch 3%) | 1.591% | fast_mos_high_res | extracted core |
-| line | at most 2% | 0.244% | fast_mos_high_res | extracted core |
-| output_resistance | at least 50 Mohm (stretch 200) | 1520 Mohm | slow at 125 C | extracted core |
-| compliance | at most 1% | 0.041% | slow | extracted core |
-| startup | at most 50 us | 14.25 us | slow at 1.62 V | extracted core |
-| stability | at least 50 deg | 70.1 deg | fast | extracted core |
-| supply_current | at most 30 uA | 27.19 uA, every mode (every output off) | typical | extracted core |
-| comparator_offset | sigma at most 3 mV | 1.49 mV | fast at 27 C and 1.8 V, 30 samples | schematic |
-| model_agreement | at most 1% | 0.783% | slow_mos_low_res | model against the extracted core |
-| logic_bench | no failure | 0 | | RTL and model in Icarus |
-| logic_reset | no unknown output | 0 | | RTL in Icarus |
-| flow_setup_slack | at least 0 ns | 11996 ns | ss_n40C_1v60 | routed rodwell_trim |
-| flow_hold_slack | at least 0 ns | 0.11 ns | ff_n40C_1v95 | routed rodwell_trim |
-| flow_routing | no violation | 0 | | routed rodwell_trim |
-| flow_derate | at least 5% | 5% | both corners | routed rodwell_trim |
-| source_function (project) | at most 3% | 0.797% | slow | extracted core |
-| source_trimmed_error (project) | at most 3% | 1.759% | slow at 27 C and 1.8 V, mismatch sample 5 of 30 | extracted core |
-| source_drift (project) | at most 5% (stretch 3%) | 1.563% | fast_mos_high_res | extracted core |
-| source_line (project) | at most 2% | 0.194% | fast_mos_high_res | extracted core |
-| source_output_resistance (project) | at least 50 Mohm (stretch 200) | 1031 Mohm | slow at 125 C | extracted core |
-| source_compliance (project) | at most 1% up to vdd - 0.45 V | 0.055% | slow | extracted core |
-| source_startup (project) | at most 50 us | 22.65 us | slow at 1.62 V | extracted core |
-| source_copy (project) | sigma at most 0.3% | 0.256% | slow, 30 samples | schematic (source block alone) |
-| off_leakage (project) | at most 1 nA | 0.597 nA | fast | extracted core |
-| mode_change_settle (project) | at most 20 us | 10.39 us | fast_mos_high_res | extracted core |
-| mode_change_excursion (project) | at most 1% | 1.171%, unmet | slow_mos_low_res (1.16% at slow, 1.04% at fast, 0.80% at typical) | extracted core |
-| startup_final, source_startup_final (project) | at most 8.15% | 0.953%, 1.066% | slow at 1.62 V | extracted core |
-| loop_dc_phase (project) | at most 90 deg | 0.0028 deg | slow, sample 25 of 30 | extracted core |
-| drift_mismatch, source_drift_mismatch (project) | at most 5% (stretch 3%) | 1.585%, 1.568% | slow, sample 11 of 30 | extracted core |
-| trim_code_margin (project) | 3 to 28 | 3 to 27 | fast_mos_high_res, slow_mos_low_res | extracted core |
-| unit_copy (rodwell_mirror) | sigma at most 0.5% | 0.441% | slow, 30 samples | extracted mirror |
-| cascode_rout (rodwell_cascode) | at least 50 Mohm | 1739 Mohm | slow at 125 C | extracted cascode, mirror schematic as its source stage |
-| drc and lvs (rodwell_mirror, rodwell_cascode) | no error, match | no error, match | | drawn |
-| faults | each caught | 6 of 6 | | see Planted faults |
+| Row | Limit | Worst figure | Where | View | Run |
+|---|---|---|---|---|---|
+| function_typical | at most 3 % | 0.8123 % | typical | extracted blocks | R1 |
+| function_corners | at most 3 % | 0.9491 % | slow | extracted blocks | R1 |
+| trimmed_error | at most 3 % | 1.483 % | slow temp=27 vdd=1.8 sample 24 | extracted blocks | R1 |
+| drift | at most 5 % | 1.626 % | fast_mos_high_res | extracted blocks | R1 |
+| line | at most 2 % | 0.1118 % | fast | extracted blocks | R1 |
+| output_resistance | at least 50 Mohm | 1508 Mohm | slow temp=125 | extracted blocks | R1 |
+| compliance | at most 1 % | 0.04118 % | slow | extracted blocks | R1 |
+| startup | at most 50 us | 39.62 us | fast_mos_high_res vdd=1.62 | extracted blocks | R1 |
+| stability | at least 50 deg | 61.27 deg | fast | extracted blocks | R1 |
+| supply_current | at most 30 uA | 26.7 uA | typical | extracted blocks | R1 |
+| comparator_offset | sigma at most 3 mV | 1.487 mV | fast temp=27 vdd=1.8, sigma of 30 samples | extracted blocks | R1 |
+| model_agreement | at most 1 % | 0.6901 % | fast | model against the whole circuit | R1 |
+| logic_bench | at most 0 | 0 | typical | RTL in Icarus | R1 |
+| logic_reset | at most 0 | 0 | typical | RTL in Icarus | R1 |
+| flow_setup_slack | at least 0 ns | 11996 ns | typical | routed rodwell_trim | R1 |
+| flow_hold_slack | at least 0 ns | 0.11 ns | typical | routed rodwell_trim | R1 |
+| flow_routing | at most 0 | 0 | typical | routed rodwell_trim | R1 |
+| flow_derate | at least 5 % | 5 % | typical | routed rodwell_trim | R1 |
+| off_leakage | at most 1 nA | 0.5949 nA | fast | extracted blocks | R1 |
+| mode_change_settle | at most 20 us | 10.4 us | fast_mos_high_res | extracted blocks | R1 |
+| mode_change_excursion | at most 1 % | 0.6503 % | slow | extracted blocks | R1 |
+| startup_final | at most 8.15 % | 2.451 % | fast_mos_high_res vdd=1.62 | extracted blocks | R1 |
+| trim_code_margin | at least 3 and at most 28 | 4 to 27 | slow_mos_low_res | extracted blocks | R1 |
+| source_function | at most 3 % | 0.8279 % | slow | extracted blocks | R1 |
+| source_trimmed_error | at most 3 % | 1.467 % | typical temp=27 vdd=1.8 sample 9 | extracted blocks | R1 |
+| source_drift | at most 5 % | 1.597 % | fast_mos_high_res | extracted blocks | R1 |
+| source_line | at most 2 % | 0.05616 % | fast_mos_high_res | extracted blocks | R1 |
+| source_output_resistance | at least 50 Mohm | 1022 Mohm | slow temp=125 | extracted blocks | R1 |
+| source_compliance | at most 1 % | 0.05451 % | slow | extracted blocks | R1 |
+| source_startup | at most 50 us | 47.55 us | fast_mos_high_res vdd=1.62 | extracted blocks | R1 |
+| source_startup_final | at most 8.15 % | 2.437 % | fast_mos_high_res vdd=1.62 | extracted blocks | R1 |
+| source_copy | sigma at most 0.3 % | 0.2043 % | fast, sigma of 30 samples | extracted blocks | R1 |
+| loop_dc_phase (mismatch) | at most 90 deg | 0.002087 deg | fast sample 18 | extracted blocks | M |
+| drift_mismatch (mismatch) | at most 5 % | 1.638 % | slow sample 10 | extracted blocks | M |
+| source_drift_mismatch (mismatch) | at most 5 % | 1.621 % | slow sample 10 | extracted blocks | M |
+| cascode_rout (rodwell_cascode) | at least 50 Mohm | 1739 Mohm | slow temp=125 | extracted block | R2 |
+| comparator_offset (rodwell_comparator) | sigma at most 3 mV | 1.487 mV | fast temp=27 vdd=1.8, sigma of 30 samples | extracted block | R3 |
+| comparator_systematic_offset (rodwell_comparator) | at least -1 and at most 1 mV | 0.375 to 0.525 mV | fast temp=27 vdd=1.8 | extracted block | R3 |
+| copy_ratio (rodwell_converter) | sigma at most 0.3 % | 0.2418 % | slow, sigma of 30 samples | extracted block | R4 |
+| macro_trim (rodwell_macro) | at most 3 % | 0.8123 % | typical | extracted macro | R5 |
+| unit_copy (rodwell_mirror) | sigma at most 0.5 % | 0.441 % | slow, sigma of 30 samples | extracted block | R6 |
+| source_copy (rodwell_source) | sigma at most 0.3 % | 0.2043 % | fast, sigma of 30 samples | extracted block | R7 |
+| startup_release (rodwell_startup) | at most 1 nA | 0.03769 nA | fast | extracted block | R8 |
+| drc, lvs and pex (every block and the macro) | no error, match | no error, match | | drawn | R2 to R8 |
+| faults | each caught | 6 of 6 | | see Planted faults | R1, R6 |
 
-The project's rows are its own, in signoff/rodwell_bias.toml and the two
-analog configurations, and hold cases that the locked rows do not reach,
-the sourcing range among them. Stretch rows are printed and gate nothing.
-In the 5 uA range the supply current reaches 59.4 uA with every output off,
-since each dumps its five fingers.
+The project's rows are its own, in signoff/rodwell_bias.toml, the analog
+configurations of the blocks and the macro, and benches/mismatch.toml, and
+hold cases that the locked rows do not reach, the sourcing range among them.
+Stretch rows are printed and gate nothing. In the 5 uA range the supply
+current reaches 59.4 uA with every output off, since each dumps its five
+fingers. The runs are those named in doc/datasheet.rst: R1 is the whole
+circuit's configuration, R2 to R8 the configurations of rodwell_cascode,
+rodwell_comparator, rodwell_converter, the macro, rodwell_mirror,
+rodwell_source and rodwell_startup, and M the recorded `make mismatch`.
 
 The trim bench runs the whole circuit in ngspice with the SAR logic in Icarus
 through d_cosim. The range pin is held low through the search and the mode
@@ -159,13 +171,14 @@ outside CI with `make crossings` on the two-output design. Their figures and
 trim codes are in the document Crossings of the ranges; they have not been
 rerun on the four outputs, and signoff/pending says so.
 
-The whole .ci/run that made these figures, on a clean clone of commit 400af5d
-with an empty HOME, took 160 minutes of CPU in 30 minutes 4 s of wall time on
-this 8-core machine. It ran the three configurations, the faults, the model,
-logic and flow benches, the tests of the project's own measurement code and
-make datasheet, and wrote the doc/datasheet.rst committed here. The commits
-after it run the tests of the measurement code on four workers and the
-datasheet's schematic reruns on eight, to bring the run under 30 minutes.
+The figures above come from the whole .ci/run on a clean clone of commit
+7795cf5 with an empty HOME, which took 200 minutes of CPU (user time) in
+29 minutes 15 s of wall time on this 8-core machine, with nothing else
+running. Every configuration's rows were met there, and every configuration
+but rodwell_bias ended SIGNOFF PASS. rodwell_bias failed its faults check
+only because the pmos_reference_three_units patch did not yet open with the
+words that mark it as a deliberate test bug. The commit after it adds those
+words.
 
 ## Model
 
