@@ -152,7 +152,7 @@ The project's rows are its own, in signoff/rodwell_bias.toml, the analog
 configurations of the blocks and the macro, and benches/mismatch.toml, and
 hold cases that the locked rows do not reach, the sourcing range among them.
 Stretch rows are printed and gate nothing. In the 5 uA range the supply
-current reaches 59.4 uA with every output off, since each dumps its five
+current reaches 59.0 uA with every output off, since each dumps its five
 fingers. The runs are those named in doc/datasheet.rst: R1 is the whole
 circuit's configuration, R2 to R8 the configurations of rodwell_cascode,
 rodwell_comparator, rodwell_converter, the macro, rodwell_mirror,
