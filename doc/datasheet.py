@@ -523,9 +523,10 @@ def main():
         "same row with every block as a schematic, at the same corners and without mismatch (sweep S), so rows",
         "held over mismatch samples have none there. The rows marked outside CI are the project's own mismatch",
         "rows of the whole circuit, which make mismatch runs and records (sweep M), since they would take make",
-        "test past 30 minutes. Rows",
-        "named source_ hold the specification's limit for every output sourcing. Goals are printed and gate",
-        "nothing. The corners are:",
+        "test past 30 minutes. Rows named source_ hold the specification's limit for every output sourcing.",
+        "Start-up is counted from the end of the 10 us supply ramp. mode_change_excursion is measured with the",
+        "switched output held at 0.9 V; a switched output whose pin swings with its load moves the other outputs",
+        "by more than 1%. Goals are printed and gate nothing. The corners are:",
         "",
     ]
     text += table(["Corner", "Transistors", "Resistors and capacitors", "Temperature", "Supply"], [

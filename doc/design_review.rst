@@ -6,7 +6,7 @@ first found R1 to R9 before the design started, the second S1 to S4 while the
 first circuit was built, and the third R10 to R15 on the first circuit and the
 plan for the drawn core, the model and the faults. The fourth, L1 to L3, lists
 what the logic bench and the model bench found when they first ran. The fifth,
-R16 to R22, worked cases through the plan for four outputs with sinking,
+R16 to R23, worked cases through the plan for four outputs with sinking,
 sourcing and off modes. Each fault is listed with the fix and the bench row or
 run that now covers it. Figures marked "whole run" come from the
 ``signoff run`` named in the README. The others come from block simulations
@@ -356,3 +356,9 @@ Fifth review
        reference of three units and a steering pair driven from one phase.
      - faults pmos_reference_three_units (row source_function) and
        steering_one_phase (row function_typical).
+   * - R23
+     - The switched output's pin is held at 0.9 V; one swinging with its
+       load couples through the layout into the others.
+     - Over 1% on the others; no requirement binds it.
+     - The condition is stated with the row.
+     - row mode_change_excursion

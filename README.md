@@ -98,7 +98,10 @@ limits, typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap
 high) and fast (ff, 125 C, 1.98 V, res and cap low), and two of the
 project's own that pair the transistors against the resistors:
 slow_mos_low_res (ss, -40 C, 1.62 V, res and cap low) and fast_mos_high_res
-(ff, 125 C, 1.98 V, res and cap high).
+(ff, 125 C, 1.98 V, res and cap high). Start-up is counted from the end of
+the 10 us supply ramp. mode_change_excursion is measured with the switched
+output held at 0.9 V; a switched output whose pin swings with its load moves
+the other outputs by more than 1%.
 
 | Row | Limit | Worst figure | Where | View | Run |
 |---|---|---|---|---|---|
