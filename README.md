@@ -175,13 +175,10 @@ trim codes are in the document Crossings of the ranges; they have not been
 rerun on the four outputs, and signoff/pending says so.
 
 The figures above come from the whole .ci/run on a clean clone of commit
-7795cf5 with an empty HOME, which took 200 minutes of CPU (user time) in
-29 minutes 15 s of wall time on this 8-core machine, with nothing else
-running. Every configuration's rows were met there, and every configuration
-but rodwell_bias ended SIGNOFF PASS. rodwell_bias failed its faults check
-only because the pmos_reference_three_units patch did not yet open with the
-words that mark it as a deliberate test bug. The commit after it adds those
-words.
+bb489c9 with an empty HOME, which took 346 minutes of CPU (user time) in
+51 minutes 29 s of wall time on this 8-core machine, with nothing else
+running. Every configuration in signoff/ ended SIGNOFF PASS there, and
+doc/datasheet.rst is that run's `make datasheet`.
 
 ## Model
 
