@@ -6,9 +6,11 @@ first found R1 to R9 before the design started, the second S1 to S4 while the
 first circuit was built, and the third R10 to R15 on the first circuit and the
 plan for the drawn core, the model and the faults. The fourth, L1 to L3, lists
 what the logic bench and the model bench found when they first ran. The fifth,
-R16 to R23, worked cases through the plan for four outputs with sinking,
-sourcing and off modes. Each fault is listed with the fix and the bench row or
-run that now covers it. Figures marked "whole run" come from the
+R16 to R22, worked cases through the plan for four outputs with sinking,
+sourcing and off modes, and the sixth, R23 to R29, through the drawn
+four-output IP and the plan for start-up margin, precision and power-down.
+Each fault is listed with the fix and the bench row or run that now covers
+it, or is marked open until its part is built. Figures marked "whole run" come from the
 ``signoff run`` named in the README. The others come from block simulations
 run while designing, outside CI, at the corner named.
 
@@ -356,7 +358,91 @@ Fifth review
        reference of three units and a steering pair driven from one phase.
      - faults pmos_reference_three_units (row source_function) and
        steering_one_phase (row function_typical).
+
+Sixth review
+------------
+
+The drawn four-output IP was read as netlists, layout pictures, the LEF and
+start-up waveforms, and cases were worked through the plan for start-up
+margin, precision and power-down. Power-down and the start-up aids are not
+built, so the rows that need them are open. M1 is a condition of the
+mode-change row found by a probe of the extracted IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - R23
+     - The outputs carry almost nothing until the cascode bias ibias is up,
+       and ibias charges its own MiM and the four output rails behind
+       153 kohm from 1 uA, so source start-up is the slowest part.
+     - Little margin at nominal; mismatch or a heavier extraction would fail
+       the start-up rows.
+     - Open: start-up aids for ibias with its rails, pbias, pref and ngate,
+       each released completely, within 25 us at every corner.
+     - rows startup and source_startup at every corner, 39.62 us and
+       47.55 us at fast_mos_high_res, 1.62 V (whole run). Open: a start-up
+       row over mismatch samples and a row for the aids' release.
+   * - R24
+     - In power-down the start-up's sense carries no current, so its kick
+       device pulls pgate down against the power-down pull-up, and every
+       start-up aid fights its own clamp the same way.
+     - Supply in power-down missed by orders of magnitude.
+     - Open: pd opens each aid's path, and the PMOS fingers' dump switches,
+       with series regular-Vt switches released with the clamps.
+     - Open: a supply-in-power-down row at every corner, with pd.
+   * - R25
+     - While the cascode rails are low, every unit device is in inversion
+       with source and drain near vss. A fast ibias that opens the cascodes
+       after ngate is up returns their channel charge onto ngate.
+     - Every output overshoots at start-up and wake-up.
+     - Open: the cascode bias and rails (and pbias) come up while ngate (and
+       pref) is held near vss, then ngate is released. Today's slow ibias
+       opens the cascodes gradually.
+     - Open: start-up and wake-up benches that print the largest output
+       over its final value, with the aids.
+   * - R26
+     - The output step is about 1.4% (README, Departures from the plan), so
+       half a step leaves little of a tight trimmed-error goal for the
+       comparator and the finger mismatch.
+     - A trimmed-error goal near 1.2% is out of reach with five bits.
+     - Five bits stay, as the specification fixes them. Open: a goal of
+       1.3% over 30 samples a corner, and the step listed among the
+       departures from the specification's description.
+     - rows trimmed_error and source_trimmed_error, 1.483% and 1.467%
+       against 3% (whole run). Open: the goal row.
+   * - R27
+     - The macro's LEF gives every pin but the supplies USE SIGNAL, the four
+       outputs, vbg and trim_ref included, so an integrator's flow may
+       buffer, tie or route an analog pin as logic.
+     - Integration.
+     - Digital pins are INPUT or OUTPUT, and vbg and trim_ref INPUT
+       (layout/top.py). Open: USE ANALOG on iout_a to iout_d, vbg and
+       trim_ref.
+     - Open: the LEF read back by a short test.
+   * - R28
+     - The mismatch rows run outside CI, and their recording named a tree
+       with uncommitted changes, so a later change to the circuit or layout
+       would reach no recorded run.
+     - Mismatch coverage could go stale unseen.
+     - make mismatch is rerun on the submitted commit whenever ip/ or layout/
+       changes, and its recording names that clean commit.
+     - header of doc/mismatch_values.csv (sweep M of the datasheet).
+   * - R29
+     - Power-down by clamps alone leaves current through the lvt copies and
+       units of the converter, the cascode block and the source block at
+       fast, 125 C.
+     - Supply in power-down over its 1 uA budget at fast, 125 C.
+     - Open: regular-Vt series switches cut the paths through the lvt
+       devices in power-down, and the power-down bench takes its current
+       from a transient.
+     - Open: the supply-in-power-down row at every corner.
+   * - M1
      - The switched output's pin is held at 0.9 V; one swinging with its
        load couples through the layout into the others.
      - Over 1% on the others; no requirement binds it.
