@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviews of the plan worked concrete cases through it step by step. The
+Six reviews of the plan and the circuit worked concrete cases through them. The
 first found R1 to R9 before the design started, the second S1 to S4 while the
 first circuit was built, and the third R10 to R15 on the first circuit and the
 plan for the drawn core, the model and the faults. The fourth, L1 to L3, lists
