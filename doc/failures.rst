@@ -367,6 +367,20 @@ Switch lines side by side in the drawn source block
   risers are spaced by group, which leaves at most 2.3 fF between two
   outputs' lines and reads 0.77% at typical.
 
+Source block: tap ends outside both implants
+  The ntap bars between the units of the source block's second row were
+  drawn from their upper end down, and the tap bar function grew its n+
+  implant box from the first end given toward the second. Each such bar's
+  implant therefore stopped 0.125 um short of its lower end, which left 0.4 x
+  0.125 um of tap under neither nsdm nor psdm at 27 places in rodwell_source
+  and in the macro (psdm.9, diffusion and tap must lie under nsdm or psdm).
+  The kit's KLayout deck that the sign-off runs has no rule for it, so its
+  drc passed. The function now orders the ends first, so the implant extends
+  0.125 um past both ends of every bar. A KLayout count of diffusion and tap
+  outside both implants, run on every drawn cell and the macro after
+  ``make layout``, finds none; the other blocks' shapes are unchanged, and
+  the source block's extracted netlist is the same as before.
+
 Macro: supply straps sharing a column
   The first macro placed each block's met5 supply strap at the lowest free
   site over its supply metal. The converter's vdd and vss tracks run side by

@@ -105,6 +105,8 @@ def contact_row(cell, layer, x1, y1, x2, y2, margin, pitch):
 def tap_bar(cell, x1, y1, x2, y2, implant=PSDM, metal=True, inset=0.0):
     """0.4 um of tap on a horizontal or vertical centre line, with li and optionally met1, no licon within inset of
     its ends"""
+    # the ends in ascending order, so that the implant grows past both ends whichever way the bar is given
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
     half_x, half_y = (0.0, 0.2) if y1 == y2 else (0.2, 0.0)
     for layer in (TAP, LI, MET1) if metal else (TAP, LI):
         box(cell, layer, x1 - half_x, y1 - half_y, x2 + half_x, y2 + half_y)
