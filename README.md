@@ -175,8 +175,8 @@ trim codes are in the document Crossings of the ranges; they have not been
 rerun on the four outputs, and signoff/pending says so.
 
 The figures above come from the whole .ci/run on a clean clone of commit
-9137f98 with an empty HOME, which took 357 minutes of CPU (user time) in
-53 minutes 20 s of wall time on this 8-core machine, with nothing else
+b3d524e with an empty HOME, which took 487 minutes of CPU (user time) in
+75 minutes 53 s of wall time on this 8-core machine, with nothing else
 running. Every configuration in signoff/ ended SIGNOFF PASS there, and
 doc/datasheet.rst is that run's `make datasheet`.
 
